@@ -1,0 +1,48 @@
+# niplinebuffer build, simulation and sign-off
+
+CONFIG := signoff/niplinebuffer.toml
+LIMITS := signoff/niplinebuffer.limits.toml
+CORNERS := $(shell sed -n '/^\[\[corner\]\]/,/^name/s/^name = "\(.*\)"/\1/p' $(LIMITS))
+CORNER ?= tt_1v20_27c
+export TMPDIR ?= /tmp
+
+SEQ_NETLIST := build/seq/nlb_sleep_seq.sp
+STIMULUS := $(addprefix build/stim/,patterns.inc access.inc power.inc sleep.inc)
+
+.PHONY: all build sim check test signoff stimulus column model flow datasheet clean
+
+all: build
+
+build: $(SEQ_NETLIST) $(STIMULUS)
+
+$(SEQ_NETLIST): rtl/nlb_sleep_seq.sv scripts/synth_seq.tcl scripts/netlist_spice.tcl
+	tclsh scripts/synth_seq.tcl build/seq
+
+$(STIMULUS) &: benches/stimulus.tcl benches/cycles.tcl
+	tclsh benches/stimulus.tcl build/stim
+
+# Committed stimulus files are regenerated here
+stimulus:
+	tclsh benches/stimulus.tcl benches/stim
+
+# Both pattern halves at one corner
+sim:
+	@if ! echo " $(CORNERS) " | grep -q " $(CORNER) "; then \
+	    echo "unknown corner '$(CORNER)'; valid corners: $(CORNERS)" >&2; exit 2; fi
+	$(MAKE) build
+	signoff sim $(CONFIG) patterns --corner $(CORNER) --at pattern=0,1 --at period_ns=10 \
+	    --at vdd=$$(awk -v corner='$(CORNER)' '/^name = /{found = ($$3 == "\"" corner "\"")} found && /^vdd = /{print $$3; exit}' $(LIMITS))
+
+test:
+	tclsh tests/all.tcl
+
+# Everything from source, the unit tests, then the whole sign-off
+check: build test
+	signoff run $(CONFIG); status=$$?; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+column model flow datasheet:
+	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

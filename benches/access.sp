@@ -1,0 +1,29 @@
+* niplinebuffer read access from CLK to Q, first reads after a group change
+.param period_ns=10
+.include ../spice/nlb_array.sp
+.include ../spice/niplinebuffer.sp
+.include stim/access.inc
+
+Vvdd VDD 0 {vdd}
+Vbench bench_vdd 0 {vdd}
+Xdut CLK RE RA0 RA1 RA2 RA3 RA4 RA5 WE WA0 WA1 WA2 WA3 WA4 WA5 D0 D1 D2 D3 SLEEP RST_N Q0 Q1 Q2 Q3 READY VDD 0 niplinebuffer
+
+* output loads, one standard-cell input each, on the bench supply
+Xload0 q0_load Q0 bench_vdd 0 sg13g2_inv_1
+Xload1 q1_load Q1 bench_vdd 0 sg13g2_inv_1
+Xload2 q2_load Q2 bench_vdd 0 sg13g2_inv_1
+Xload3 q3_load Q3 bench_vdd 0 sg13g2_inv_1
+Xloadr ready_load READY bench_vdd 0 sg13g2_inv_1
+
+.option klu
+.tran 50p {period_ns*11.25e-9} 0 0.2n
+
+.control
+save v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(xdut.vddp)
+run
+linearize
+set wr_singlescale
+set wr_vecnames
+wrdata access.txt v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) v(xdut.vddp)
+.endc
+.end

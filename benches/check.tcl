@@ -1,0 +1,271 @@
+# Figures of the macro benches from the waveforms that their decks write
+#
+#   tclsh benches/check.tcl BENCH [FILE]
+#
+# FILE defaults to BENCH.txt in $SIGNOFF_DIR. Prints "name = value" lines and
+# exits non-zero, printing no figure, when a waveform or an edge is missing.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here waves.tcl]
+source [file join $here cycles.tcl]
+
+namespace eval check {
+    # Read data is sampled this long before the next rising edge
+    variable setup 0.1e-9
+}
+
+# Rising CLK edges at mid-supply, one for each cycle of the table and one more
+proc check::edges {table waves} {
+    set times [waves::column $waves time]
+    set half [expr {[lindex [waves::column $waves vdd] 0] / 2.0}]
+    set edges [waves::crossings $times [waves::column $waves clk] $half rise]
+    if {[llength $edges] < [llength $table] + 1} {
+        error "[llength $edges] clock edges for [llength $table] cycles"
+    }
+    return $edges
+}
+
+proc check::bit {waves name at} {
+    set times [waves::column $waves time]
+    set half [expr {[lindex [waves::column $waves vdd] 0] / 2.0}]
+    return [expr {[waves::value_at $times [waves::column $waves $name] $at] > $half}]
+}
+
+# Wrong bits among the expected reads, each sampled just before the next edge
+proc check::read_errors {table memory pattern waves edges} {
+    variable setup
+    set wrong 0
+    set checked 0
+    foreach {index word} [cycles::expected_reads $table $memory $pattern] {
+        set at [expr {[lindex $edges [expr {$index + 1}]] - $setup}]
+        for {set bit 0} {$bit < $cycles::bits} {incr bit} {
+            if {[bit $waves q$bit $at] != (($word >> $bit) & 1)} {
+                incr wrong
+            }
+            incr checked
+        }
+    }
+    return [list $wrong $checked]
+}
+
+# Whether a line goes above mid-supply anywhere in [start, stop]
+proc check::active {waves name start stop} {
+    set times [waves::column $waves time]
+    set half [expr {[lindex [waves::column $waves vdd] 0] / 2.0}]
+    lassign [waves::extremes $times [waves::column $waves $name] $start $stop] low high
+    return [expr {$high > $half}]
+}
+
+# Wordlines and precharge releases other than the addressed ones, or the
+# addressed one missing. The read window is the high phase plus 0.5 ns, the
+# write window the low phase, and every write wordline must be closed again
+# at the next rising edge.
+proc check::select_errors {table waves edges} {
+    set errors 0
+    set index 0
+    foreach cycle [cycles::filled $table] {
+        set edge [lindex $edges $index]
+        set next [lindex $edges [expr {$index + 1}]]
+        set middle [expr {($edge + $next) / 2.0}]
+        set read_row [expr {[dict get $cycle re] ? [cycles::row_of [dict get $cycle ra]] : -1}]
+        set read_group [expr {[dict get $cycle re] ? [dict get $cycle ra] >> 4 : -1}]
+        set write_line -1
+        if {[dict get $cycle we]} {
+            set address [dict get $cycle wa]
+            set write_line [expr {4 * [cycles::row_of $address] + ($address >> 4)}]
+        }
+        for {set row 0} {$row < 16} {incr row} {
+            if {[active $waves xdut.rwl$row $edge [expr {$middle + 0.5e-9}]] != ($row == $read_row)} {
+                incr errors
+            }
+        }
+        for {set group 0} {$group < 4} {incr group} {
+            if {[active $waves xdut.pchb$group $edge [expr {$middle + 0.5e-9}]] != ($group == $read_group)} {
+                incr errors
+            }
+        }
+        for {set line 0} {$line < 64} {incr line} {
+            if {[active $waves xdut.wwl$line $middle $next] != ($line == $write_line)} {
+                incr errors
+            }
+            if {[bit $waves xdut.wwl$line $next]} {
+                incr errors
+            }
+        }
+        incr index
+    }
+    return $errors
+}
+
+proc check::patterns {waves} {
+    set table [cycles::patterns]
+    set edges [edges $table $waves]
+    set pattern [expr {round([lindex [waves::column $waves pattern_node] 0])}]
+    lassign [read_errors $table [cycles::patterns_preset $pattern] $pattern $waves $edges] wrong checked
+    set selects [select_errors $table $waves $edges]
+    return [list bit_errors [expr {$wrong + $selects}] bits_checked $checked \
+        read_bit_errors $wrong select_errors $selects \
+        clock_mhz [expr {1e-6 / [waves::period $edges]}]]
+}
+
+# CLK to the last Q bit crossing mid-supply, worst over every read whose
+# data changes; a changing bit without a crossing is an error.
+proc check::access {waves} {
+    set table [cycles::access]
+    set edges [edges $table $waves]
+    set times [waves::column $waves time]
+    set half [expr {[lindex [waves::column $waves vdd] 0] / 2.0}]
+    lassign [read_errors $table [cycles::access_preset] 0 $waves $edges] wrong checked
+    if {$wrong} {
+        error "$wrong of $checked bits read wrong, so no access time is given"
+    }
+    set worst 0.0
+    set measured 0
+    set previous ""
+    foreach {index word} [cycles::expected_reads $table [cycles::access_preset] 0] {
+        set edge [lindex $edges $index]
+        set next [lindex $edges [expr {$index + 1}]]
+        if {$previous ne ""} {
+            for {set bit 0} {$bit < $cycles::bits} {incr bit} {
+                set now [expr {($word >> $bit) & 1}]
+                if {$now == (($previous >> $bit) & 1)} {
+                    continue
+                }
+                set direction [expr {$now ? "rise" : "fall"}]
+                set found {}
+                foreach time [waves::crossings $times [waves::column $waves q$bit] $half $direction] {
+                    if {$time > $edge && $time < $next} {
+                        lappend found $time
+                    }
+                }
+                if {![llength $found]} {
+                    error "Q$bit does not $direction in the read of cycle $index"
+                }
+                set worst [expr {max($worst, [lindex $found end] - $edge)}]
+                incr measured
+            }
+        }
+        set previous $word
+    }
+    if {!$measured} {
+        error "no read changed Q"
+    }
+    return [list t_clk_q_ns [expr {$worst * 1e9}] wrong_bits $wrong bits_checked $checked]
+}
+
+proc check::supply_power {waves start stop} {
+    set times [waves::column $waves time]
+    set vdd [lindex [waves::column $waves vdd] 0]
+    set current [waves::mean $times [waves::column $waves i(vvdd)] $start $stop]
+    return [expr {-$current * $vdd}]
+}
+
+# Mean supply power over the 32 cycles after four warm-up accesses. The
+# header carries the whole periphery; the rest is the array, the sequencer,
+# the header and clamp drivers and the output stage.
+proc check::power {waves} {
+    set table [cycles::power]
+    set edges [edges $table $waves]
+    lassign [read_errors $table [cycles::power_preset] 0 $waves $edges] wrong checked
+    set start [lindex $edges 5]
+    set stop [lindex $edges 37]
+    set power [supply_power $waves $start $stop]
+    set times [waves::column $waves time]
+    set vdd [lindex [waves::column $waves vdd] 0]
+    set header [waves::column $waves {@n.xdut.xpower.xmhdr.nsg13_hv_pmos[ids]}]
+    set periphery [expr {abs([waves::mean $times $header $start $stop]) * $vdd}]
+    return [list active_uw [expr {$power * 1e6}] \
+        energy_pj_per_cycle [expr {$power * [waves::period $edges] * 1e12}] \
+        periphery_uw [expr {$periphery * 1e6}] always_on_uw [expr {($power - $periphery) * 1e6}] \
+        wrong_bits $wrong]
+}
+
+proc check::sleep {waves} {
+    set table [cycles::sleep]
+    set edges [edges $table $waves]
+    set times [waves::column $waves time]
+    set vdd [lindex [waves::column $waves vdd] 0]
+    set half [expr {$vdd / 2.0}]
+
+    # read taken at E1 of entry, seen at E2
+    set entry $cycles::sleep_entry
+    set word [lindex [cycles::sleep_preset] $cycles::sleep_word]
+    set entry_errors 0
+    set at [expr {[lindex $edges [expr {$entry + 1}]] - $check::setup}]
+    for {set bit 0} {$bit < $cycles::bits} {incr bit} {
+        if {[bit $waves q$bit $at] != (($word >> $bit) & 1)} {
+            incr entry_errors
+        }
+    }
+
+    # current over the last 100 ns before release
+    set release [waves::crossings $times [waves::column $waves sleep] $half fall]
+    if {[llength $release] != 1} {
+        error "SLEEP falls [llength $release] times"
+    }
+    set release [lindex $release 0]
+    set current [waves::mean $times [waves::column $waves i(vvdd)] \
+        [expr {$release - 105e-9}] [expr {$release - 5e-9}]]
+    set vddp [waves::value_at $times [waves::column $waves xdut.vddp] [expr {$release - 5e-9}]]
+
+    # first time after release that Q shows the stored word
+    set lowest {}
+    set columns {}
+    for {set bit 0} {$bit < $cycles::bits} {incr bit} {
+        lappend columns [waves::column $waves q$bit]
+    }
+    foreach q0 [lindex $columns 0] q1 [lindex $columns 1] q2 [lindex $columns 2] q3 [lindex $columns 3] {
+        lappend lowest [expr {min($q0, $q1, $q2, $q3)}]
+    }
+    set wake ""
+    foreach time [waves::crossings $times $lowest $half rise] {
+        if {$time > $release} {
+            set wake [expr {$time - $release}]
+            break
+        }
+    }
+    if {$wake eq ""} {
+        error "Q never shows the stored word after release"
+    }
+
+    # every storage node against its preset
+    set memory [cycles::sleep_preset]
+    set end [lindex $times end]
+    set lost 0
+    for {set address 0} {$address < $cycles::words} {incr address} {
+        for {set bit 0} {$bit < $cycles::bits} {incr bit} {
+            set node "xdut.xarray.xcol[cycles::column_of $address $bit].xcell[cycles::row_of $address].q"
+            if {[bit $waves $node $end] != (([lindex $memory $address] >> $bit) & 1)} {
+                incr lost
+            }
+        }
+    }
+    return [list i_sleep_ua [expr {-$current * 1e6}] bits_lost $lost t_wake_ns [expr {$wake * 1e9}] \
+        vddp_sleep_v $vddp entry_read_errors $entry_errors]
+}
+
+proc check::main {arguments} {
+    global env
+    set bench [lindex $arguments 0]
+    if {$bench ni {patterns access power sleep}} {
+        error "usage: check.tcl patterns|access|power|sleep \[FILE\]"
+    }
+    if {[llength $arguments] > 1} {
+        set path [lindex $arguments 1]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set path [file join $env(SIGNOFF_DIR) $bench.txt]
+    } else {
+        error "no waveform file given and SIGNOFF_DIR is not set"
+    }
+    set figures [check::$bench [waves::read $path]]
+    foreach {name value} $figures {
+        puts "$name = $value"
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "check.tcl"} {
+    if {[catch {check::main $argv} message]} {
+        puts stderr "check.tcl: $message"
+        exit 1
+    }
+}

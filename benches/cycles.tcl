@@ -1,0 +1,185 @@
+# Cycle tables of the macro benches, shared by the stimulus writer and the checkers
+#
+# A cycle is a dict taken at one rising edge: re ra we wa d sleep rst_n.
+# Keys left out keep their earlier value. Data given as "cb" is the physical
+# checkerboard of the address, complemented in pattern 1.
+
+namespace eval cycles {
+    variable words 64
+    variable bits 4
+}
+
+# Physical position of a bit: row A[3:0], column 4*b + A[5:4]
+proc cycles::row_of {address} {
+    return [expr {$address & 15}]
+}
+
+proc cycles::column_of {address bit} {
+    return [expr {4 * $bit + ($address >> 4)}]
+}
+
+proc cycles::checkerboard_word {address} {
+    set value 0
+    for {set bit 0} {$bit < $cycles::bits} {incr bit} {
+        set cell [expr {([row_of $address] + [column_of $address $bit]) % 2}]
+        set value [expr {$value | ($cell << $bit)}]
+    }
+    return $value
+}
+
+# Data word of a cycle for a given pattern half
+proc cycles::data_value {cycle pattern} {
+    set data [dict get $cycle d]
+    if {$data eq "cb"} {
+        set word [checkerboard_word [dict get $cycle wa]]
+        return [expr {$pattern ? ($word ^ 15) : $word}]
+    }
+    return $data
+}
+
+proc cycles::defaults {} {
+    return [dict create re 0 ra 0 we 0 wa 0 d 0 sleep 0 rst_n 1]
+}
+
+# Warm-up cycle: reset is held over the first edge and released in its high
+# phase, READY rises at the following falling edge, and the first access is
+# taken one edge later.
+proc cycles::warmup {} {
+    return [dict merge [defaults] {rst_n 0}]
+}
+
+# Checkerboard halves: word i is written in cycle i and read back in cycle i+1.
+# Two more words carry 0011 and 0101 so that swapped data bits show.
+proc cycles::patterns {} {
+    set table [list [warmup]]
+    for {set i 0} {$i <= 64} {incr i} {
+        set cycle [dict create re [expr {$i > 0}] ra [expr {max($i - 1, 0)}] \
+            we [expr {$i < 64}] wa [expr {min($i, 63)}] d cb]
+        lappend table $cycle
+    }
+    lset table end [dict merge [lindex $table end] {we 1 wa 5 d 3}]
+    lappend table [dict create re 1 ra 5 we 1 wa 42 d 5]
+    lappend table [dict create re 1 ra 42 we 0 wa 42 d 5]
+    return $table
+}
+
+# Contents before the first access: the complement of the half that is written
+proc cycles::patterns_preset {pattern} {
+    set memory {}
+    for {set address 0} {$address < $cycles::words} {incr address} {
+        set word [checkerboard_word $address]
+        lappend memory [expr {$pattern ? $word : ($word ^ 15)}]
+    }
+    return $memory
+}
+
+# Access cycles: reads of row 15 walk the four column groups with all bits
+# changing, a write to another word toggles every bit, then a read and a
+# write of one word in one cycle, and its read-back.
+proc cycles::access {} {
+    set table [list [warmup]]
+    set data 15
+    foreach address {15 31 47 63 15 31} {
+        lappend table [dict create re 1 ra $address we 1 wa 16 d $data]
+        set data [expr {$data ^ 15}]
+    }
+    lappend table [dict create re 1 ra 37 we 1 wa 37 d 5]
+    lappend table [dict create re 1 ra 37 we 0 wa 37 d 5]
+    lappend table [dict create re 0 ra 37 we 0]
+    return $table
+}
+
+proc cycles::access_preset {} {
+    set memory [lrepeat $cycles::words 0]
+    foreach {address word} {15 0 31 15 47 0 63 15 37 10 16 0} {
+        lset memory $address $word
+    }
+    return $memory
+}
+
+# Random traffic on both ports, fixed seed
+proc cycles::power {} {
+    expr {srand(20261219)}
+    set table [list [warmup]]
+    for {set i 0} {$i < 36} {incr i} {
+        lappend table [dict create re 1 ra [expr {int(rand() * 64)}] \
+            we 1 wa [expr {int(rand() * 64)}] d [expr {int(rand() * 16)}]]
+    }
+    return $table
+}
+
+proc cycles::power_preset {} {
+    expr {srand(7)}
+    set memory {}
+    for {set address 0} {$address < $cycles::words} {incr address} {
+        lappend memory [expr {int(rand() * 16)}]
+    }
+    return $memory
+}
+
+# Every key in every cycle, carried over from the cycle before; reset is
+# released unless a cycle asks for it
+proc cycles::filled {table} {
+    set current [defaults]
+    set result {}
+    foreach cycle $table {
+        set current [dict merge $current {rst_n 1} $cycle]
+        lappend result $current
+    }
+    return $result
+}
+
+# Expected read data by cycle index: a read returns the word as it stood at the
+# start of the cycle, and the write of the same cycle lands afterwards.
+proc cycles::expected_reads {table memory pattern} {
+    set result {}
+    set index 0
+    foreach cycle [filled $table] {
+        if {[dict get $cycle re]} {
+            lappend result $index [lindex $memory [dict get $cycle ra]]
+        }
+        if {[dict get $cycle we]} {
+            lset memory [dict get $cycle wa] [data_value $cycle $pattern]
+        }
+        incr index
+    }
+    return $result
+}
+
+# Sleep and wake: a read of 1111 is taken at E1 of entry and checked at E2,
+# then sleep with CLK running, then wake with the same read presented every
+# cycle. In the unserved cycle E1 of wake, WE is held high with the
+# complement of another word, which must not be written.
+namespace eval cycles {
+    variable sleep_word 21
+    variable sleep_victim 42
+    variable sleep_entry 3
+    variable sleep_release 20
+}
+
+proc cycles::sleep {} {
+    variable sleep_word
+    variable sleep_victim
+    variable sleep_entry
+    variable sleep_release
+    set table [list [warmup]]
+    for {set i 1} {$i < $sleep_release + 5} {incr i} {
+        set asleep [expr {$i >= $sleep_entry && $i < $sleep_release}]
+        set cycle [dict create re 1 ra $sleep_word we 0 wa $sleep_victim d 0 sleep $asleep]
+        if {$i == $sleep_release} {
+            dict set cycle we 1
+            dict set cycle d [expr {[lindex [sleep_preset] $sleep_victim] ^ 15}]
+        }
+        lappend table $cycle
+    }
+    return $table
+}
+
+proc cycles::sleep_preset {} {
+    set memory {}
+    for {set address 0} {$address < $cycles::words} {incr address} {
+        lappend memory [checkerboard_word $address]
+    }
+    lset memory $cycles::sleep_word 15
+    return $memory
+}

@@ -1,0 +1,92 @@
+* droop: unselected read-bitline droop on the first read after deselection
+
+* supplies
+Vdd  VDD 0 {vdd}
+Rhdr VDD VDDP 60 $ header on-resistance
+
+* stimulus
+* The group was selected in the previous cycle, so SL starts grounded and
+* RBL restored. At 1 ns the group under test is deselected, and RWL0 opens
+* 0.3 ns later. The lead is the enable margin alone, which is shorter than
+* the register and decoder copy that delays the read enable at ff. A second
+* column stays selected and reads the same row as a reference.
+Vrwl  rwl_in  0 PWL(0 0 1.3n 0 1.4n {vdd} 5.3n {vdd} 5.4n 0)
+Vslu  slu_in  0 PWL(0 {vdd} 1n {vdd} 1.1n 0)
+Vpchu pchu_in 0 0
+Vsls  sls_in  0 {vdd}
+Vpchs pchs_in 0 PWL(0 0 1.3n 0 1.4n {vdd} 5.3n {vdd} 5.4n 0)
+
+* drivers
+Xdrwl  RWL0   rwl_in  VDDP 0 sg13g2_buf_2
+Xdslu  SLSELU slu_in  VDDP 0 sg13g2_buf_2
+Xdpchu PCHBU  pchu_in VDDP 0 sg13g2_buf_2
+Xdsls  SLSELS sls_in  VDDP 0 sg13g2_buf_2
+Xdpchs PCHBS  pchs_in VDDP 0 sg13g2_buf_2
+Cw_rwl RWL0 0 8f $ wire load
+
+* columns
+Xdut RWL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ PCHBU SLSELU 0 0 SOU VDD VDDP 0 nlb_column
+Xref RWL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ PCHBS SLSELS 0 0 SOS VDD VDDP 0 nlb_column
+Xldu sou_b SOU VDDP 0 sg13g2_inv_1
+Xlds sos_b SOS VDDP 0 sg13g2_inv_1
+
+* every cell stores 1
+.ic v(xdut.xcell0.q)={vdd}  v(xdut.xcell0.qb)=0  v(xref.xcell0.q)={vdd}  v(xref.xcell0.qb)=0
+.ic v(xdut.xcell1.q)={vdd}  v(xdut.xcell1.qb)=0  v(xref.xcell1.q)={vdd}  v(xref.xcell1.qb)=0
+.ic v(xdut.xcell2.q)={vdd}  v(xdut.xcell2.qb)=0  v(xref.xcell2.q)={vdd}  v(xref.xcell2.qb)=0
+.ic v(xdut.xcell3.q)={vdd}  v(xdut.xcell3.qb)=0  v(xref.xcell3.q)={vdd}  v(xref.xcell3.qb)=0
+.ic v(xdut.xcell4.q)={vdd}  v(xdut.xcell4.qb)=0  v(xref.xcell4.q)={vdd}  v(xref.xcell4.qb)=0
+.ic v(xdut.xcell5.q)={vdd}  v(xdut.xcell5.qb)=0  v(xref.xcell5.q)={vdd}  v(xref.xcell5.qb)=0
+.ic v(xdut.xcell6.q)={vdd}  v(xdut.xcell6.qb)=0  v(xref.xcell6.q)={vdd}  v(xref.xcell6.qb)=0
+.ic v(xdut.xcell7.q)={vdd}  v(xdut.xcell7.qb)=0  v(xref.xcell7.q)={vdd}  v(xref.xcell7.qb)=0
+.ic v(xdut.xcell8.q)={vdd}  v(xdut.xcell8.qb)=0  v(xref.xcell8.q)={vdd}  v(xref.xcell8.qb)=0
+.ic v(xdut.xcell9.q)={vdd}  v(xdut.xcell9.qb)=0  v(xref.xcell9.q)={vdd}  v(xref.xcell9.qb)=0
+.ic v(xdut.xcell10.q)={vdd} v(xdut.xcell10.qb)=0 v(xref.xcell10.q)={vdd} v(xref.xcell10.qb)=0
+.ic v(xdut.xcell11.q)={vdd} v(xdut.xcell11.qb)=0 v(xref.xcell11.q)={vdd} v(xref.xcell11.qb)=0
+.ic v(xdut.xcell12.q)={vdd} v(xdut.xcell12.qb)=0 v(xref.xcell12.q)={vdd} v(xref.xcell12.qb)=0
+.ic v(xdut.xcell13.q)={vdd} v(xdut.xcell13.qb)=0 v(xref.xcell13.q)={vdd} v(xref.xcell13.qb)=0
+.ic v(xdut.xcell14.q)={vdd} v(xdut.xcell14.qb)=0 v(xref.xcell14.q)={vdd} v(xref.xcell14.qb)=0
+.ic v(xdut.xcell15.q)={vdd} v(xdut.xcell15.qb)=0 v(xref.xcell15.q)={vdd} v(xref.xcell15.qb)=0
+
+.option method=gear reltol=1e-4
+.tran 5p 5.8n
+.save v(RWL0) v(xdut.rbl) v(xdut.sl) v(xref.rbl) v(SOU) v(SOS)
+
+.control
+run
+
+* A failed meas keeps the old value, so each one is checked against a
+* sentinel and a failure ends the run without a figure.
+let rbl_before = -1
+meas tran rbl_before find v(xdut.rbl) at=1.3n
+if rbl_before < 0
+  echo "droop: no RBL start value"
+  quit 1
+end
+let rbl_min = -1
+meas tran rbl_min min v(xdut.rbl) from=1.3n to=5.8n
+if rbl_min < 0
+  echo "droop: no RBL minimum"
+  quit 1
+end
+let ref_before = -1
+meas tran ref_before find v(xref.rbl) at=1.3n
+let ref_min = -1
+meas tran ref_min min v(xref.rbl) from=1.3n to=5.8n
+if ref_before < 0 or ref_min < -0.1
+  echo "droop: no reference RBL values"
+  quit 1
+end
+
+let unselected_mv = 1000*(rbl_before - rbl_min)
+let selected_fall_mv = 1000*(ref_before - ref_min)
+echo "unselected_mv = $&unselected_mv"
+echo "selected_fall_mv = $&selected_fall_mv"
+quit 0
+.endc
+
+.end

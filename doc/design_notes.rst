@@ -1,0 +1,82 @@
+Design notes
+============
+
+Each entry is a failure met while building the macro, with its cause and the
+fix that is now in the design or the benches.
+
+Array
+-----
+
+Unselected read-bitline droop over the limit in the first column
+   With the sourceline select and the read wordline launched at the same
+   instant, the unselected bitline dropped 108 mV at ff 1.32 V 85 C. For
+   about 100 ps the read stack of the new row sank into a sourceline that
+   was still grounded, and a 0.8 um precharge pMOS could not keep up. We
+   widened the precharge to 1.2 um, the sourceline pull-up M1 to 1.0 um and
+   its inverter pMOS to 0.5 um, which gives 87 mV in that case. In the macro
+   the sourceline select follows the registered address and leads the read
+   wordline by the read-enable delay (0.5 ns or more), and with a 0.3 ns lead
+   the column bench gives 33 mV.
+
+Bit-cell leakage at ff 85 C
+   Minimum-width nMOS off-current hardly falls with width and rises with
+   length, so the cell nMOS stay at 0.13 um. Only the pull-up pMOS get
+   L = 0.3 um, which cuts their leakage from 0.71 nA to 0.24 nA.
+
+Periphery
+---------
+
+Write-enable register fired in a clamped cycle at ss
+   The clear released at the same instant as the clock fell while the
+   master held a 1, and the output won against the slave hold path, so a
+   write pulse fired as the clamps let go. The clear now acts on the master
+   as well, so Q stays low whichever edge the clear is released on.
+
+Write pulse too short and read enable too early
+   The first delay chain gave a 2.06 ns write pulse at ss and only 0.10 ns
+   of read-enable margin over the decoders at ff. The slow devices of the
+   chain went from L = 0.9 um to 1.1 um and the fast ones were made smaller.
+
+Write pulse started 1.22 ns after the falling edge at ss
+   The pulse and word-pulse NAND gates were widened, which brings the start
+   to 1.0 ns.
+
+Sense enable of the wrong polarity
+   The first sense-enable chain had an odd number of inverters, so the
+   output registers captured on the falling edge of the read enable, after
+   the wordline had closed, and Q stayed low. One delay stage was removed.
+
+Sleep sequencer
+---------------
+
+Lock-up after a reset released in the low phase
+   The wake state went to awake at the next rising edge even when no falling
+   edge had yet turned the clamps off, so the clock was held and CLAMP stayed
+   high for good. The wake state now moves on only after its own falling-edge
+   action has been taken.
+
+Buffers inserted behind the header gate
+   Running ``insbuf`` before ``opt_clean -purge`` in synthesis added 18
+   buffers, one of them after the HEADER_OFF gate. The two steps were
+   swapped.
+
+Benches and simulation
+----------------------
+
+Cells left half-written by a ``uic`` start
+   Starting the transient with ``uic`` and ``.ic`` on the storage nodes left
+   many cells with Q near 0.57 V for tens of nanoseconds in the whole macro,
+   although a lone cell recovered. The benches now start from an operating
+   point, in which ngspice holds the ``.ic`` nodes. It takes 2 to 3 minutes
+   with dynamic gmin stepping.
+
+Timestep too small during power-up
+   With a 0.5 ns or 1 ns maximum step ngspice stopped at about 1.6 ns. A
+   maximum step of 0.2 ns runs through and still costs fewer timepoints than
+   the 50 ps step that the first run used.
+
+Time column written twice
+   ``wrdata ... all`` after ``linearize`` writes the time vector as a second
+   column, and the reader appended both into one, so every sample appeared
+   twice. The decks now list their vectors, and the reader rejects a table
+   that names a column twice.

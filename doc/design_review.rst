@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who saw only the
+requirements and the plan. Each finding below was worked out by hand for a
+concrete case. A second reading of the plan added findings S1 to S4. The
+table gives the failing case, its severity, the fix that is in the circuit
+and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The previous row's read wordline opens for a few hundred ps at each
+       rising edge, with precharge off and the sourceline grounded, so a read
+       of row r after row r-1 returns the old row's 1.
+     - fatal
+     - A self-timed read enable (``REN``) that copies the register and
+       decoder path gates the read wordlines and the precharge release. The
+       sourceline select follows the registered group and only moves on a
+       group change.
+     - ``patterns`` (adjacent rows hold opposite data, and every read
+       wordline other than the addressed one is counted as an error from the
+       rising edge on); ``droop`` across a group change
+   * - R2
+     - The write wordline closes at the rising edge while new data launches
+       from the same edge, so word i-1 takes word i's data at ff and fs.
+     - serious
+     - The local write wordline is a pulse from the falling edge that ends
+       before the next rising edge, also at 1.0 V and 50 MHz.
+     - ``patterns`` at every corner (a write wordline still high at the next
+       rising edge counts as an error); stretch row ``patterns_1v0``
+   * - R3
+     - Q forced low from READY zeroes the read taken at E1 of entry.
+     - fatal
+     - Q is forced low from the clamp net, which turns on after the E1 read
+       has been captured, and the output latch is cleared while clamped.
+     - ``sleep`` (``entry_read_errors``: a 1111 read at E1 checked at E2;
+       wake time taken on a 1111 word); sequencer testbench toggling SLEEP
+       every cycle
+   * - R4
+     - Periphery registers powering up at random raise a write wordline
+       against the clamps after a real collapse.
+     - serious
+     - The clamp net holds every decoder off (read enable and write pulse
+       gated), clears the enable registers, and the clamps hold every
+       wordline.
+     - ``sleep`` (``bits_lost`` over every storage node)
+   * - R5
+     - VDDP never collapses in a 100 ns sleep, so wake and retention were
+       judged on a live periphery.
+     - serious
+     - An always-on nMOS pull-down on VDDP, driven with the header gate.
+     - ``sleep`` prints ``vddp_sleep_v`` just before release
+   * - R6
+     - Sleep current with CLK running is several times the limit, because of
+       the sequencer's flip-flops.
+     - serious
+     - The sequencer clock is held high by one OR gate in both stable
+       states.
+     - ``sleep`` at ff with CLK at 100 MHz throughout
+   * - R7
+     - The active power budget did not add up (125 uW against 120 uW).
+     - serious
+     - Budget of 1.0 pJ a cycle with compact transmission-gate registers,
+       gated sequencer clock and word-selected write drivers.
+     - ``power`` at tt
+   * - R8
+     - The 129-cycle pattern run exceeds the run limit and CI time.
+     - fatal for CI
+     - Two halves of 68 cycles, each preset by ``.ic`` to the opposite
+       pattern, run side by side; inputs switch at one instant.
+     - CPU time of each half and of the whole sign-off, in the README
+   * - R9
+     - Stretch read energy is about twice its 0.3 pJ target.
+     - minor
+     - None yet; the model reports the row with its figure.
+     - model bench, not built yet (listed as pending)
+   * - R10
+     - Sequencer outputs could change inside the hold window of the
+       periphery registers, and a pin landing on a diffusion would power a
+       collapsed VDDP.
+     - minor
+     - The sequencer acts on falling edges, half a cycle from the periphery's
+       sampling edge; every pin enters at a gate; periphery n-wells sit on
+       VDD.
+     - ``sleep``; sequencer testbench
+   * - S1
+     - On wake the clamps release on the falling edge that starts a write
+       pulse, so a write presented at E1 (or a power-up 1 in the write-enable
+       register) hits the array before the first served edge.
+     - serious
+     - The read and write enable registers load only while READY is high
+       and are cleared while the clamp net is on.
+     - ``sleep`` holds WE high in the unserved cycle of wake with the
+       complement of another word; ``bits_lost``
+   * - S2
+     - The pattern data is the same in all four bits of a word, and each word
+       is read right after it is written, so address aliasing or swapped data
+       bits pass.
+     - serious
+     - The pattern bench counts as an error every wordline or precharge
+       release other than the addressed one, and adds 0011 and 0101 words.
+     - ``patterns`` (``select_errors`` is part of ``bit_errors``)
+   * - S3
+     - The sequencer clock gate could close in the low phase at the end of
+       wake, giving a runt pulse or a lock-up.
+     - serious
+     - The clock hold is decoded only from rising-edge states entered one
+       edge after the last falling-edge action, on wake, abort and reset.
+     - sequencer testbench checks every low phase of the gated clock
+   * - S4
+     - The self-timed read is never simulated under mismatch, so a weak cell
+       at sf could trip after the sense enable.
+     - serious
+     - Still open: a fixed-seed mismatch run of one read path at ss and sf
+       is not built yet.
+     - listed in ``signoff/pending``

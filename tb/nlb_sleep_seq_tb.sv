@@ -1,0 +1,265 @@
+`timescale 1ns/1ps
+
+// Self-checking testbench of the sleep sequencer
+module nlb_sleep_seq_tb;
+
+    localparam realtime PERIOD = 10.0;
+    localparam realtime LAUNCH = 0.5;
+
+    logic CLK = 1'b0;
+    logic RST_N;
+    logic SLEEP = 1'b0;
+    wire  HEADER_OFF;
+    wire  CLAMP;
+    wire  READY;
+
+    int failures = 0;
+    int served = 0;
+    int gclk_falls = 0;
+
+    nlb_sleep_seq dut (
+        .CLK(CLK), .RST_N(RST_N), .SLEEP(SLEEP),
+        .HEADER_OFF(HEADER_OFF), .CLAMP(CLAMP), .READY(READY)
+    );
+
+    // CLK rises at 5 ns and falls on every multiple of the period
+    always #(PERIOD / 2) CLK = ~CLK;
+
+    task automatic fail(input string what);
+        failures++;
+        if (failures <= 20)
+            $display("FAIL %0.2f ns: %s", $realtime, what);
+    endtask
+
+    // Reference model
+    // It counts the rising edges that saw SLEEP high and leaves the wake step only
+    // after a falling edge, written apart from the RTL's state encoding.
+    int   level = 0;
+    bit   waking = 1'b1;
+    bit   woken = 1'b0;
+    logic ready_model = 1'b0;
+    logic clamp_model = 1'b1;
+    wire  header_model = (level == 3) && SLEEP;
+
+    always @(negedge RST_N) begin
+        level = 0;
+        waking = 1'b1;
+        woken = 1'b0;
+        ready_model = 1'b0;
+        clamp_model = 1'b1;
+    end
+
+    always @(posedge CLK)
+        if (RST_N === 1'b1) begin
+            if (waking) begin
+                if (woken)
+                    waking = 1'b0;
+            end else if (SLEEP) begin
+                if (level < 3)
+                    level++;
+            end else if (level != 0) begin
+                level = 0;
+                waking = 1'b1;
+                woken = 1'b0;
+            end
+        end
+
+    always @(negedge CLK)
+        if (RST_N === 1'b1) begin
+            ready_model = (level == 0);
+            clamp_model = (level >= 2);
+            if (waking)
+                woken = 1'b1;
+        end
+
+    // Output comparison, ten samples a cycle, clear of every stimulus instant
+    initial begin
+        #0.25;
+        forever begin
+            if (HEADER_OFF !== header_model || CLAMP !== clamp_model || READY !== ready_model)
+                fail($sformatf("outputs HEADER_OFF %b CLAMP %b READY %b, model %b %b %b",
+                               HEADER_OFF, CLAMP, READY, header_model, clamp_model, ready_model));
+            #1.0;
+        end
+    end
+
+    // Served accesses
+    // An access taken at a rising edge with READY high writes in the low phase and
+    // its read is captured at the next rising edge, so CLAMP and HEADER_OFF must stay
+    // low from the one edge to the other.
+    realtime access_end = -1.0;
+    bit      access_at_edge;
+
+    always @(posedge CLK) begin
+        if (RST_N === 1'b1 && $realtime == access_end && CLAMP !== 1'b0)
+            fail("clamps on before a served read was captured");
+        access_at_edge = (RST_N === 1'b1 && READY === 1'b1);
+        if (access_at_edge) begin
+            served++;
+            if (CLAMP !== 1'b0 || HEADER_OFF !== 1'b0)
+                fail("access served with the periphery clamped or off");
+            access_end = $realtime + PERIOD;
+        end
+    end
+
+    always @(CLAMP or HEADER_OFF)
+        if (RST_N === 1'b1 && $realtime < access_end && (CLAMP !== 1'b0 || HEADER_OFF !== 1'b0))
+            fail("clamps or header off during a served access");
+
+    always @(negedge RST_N)
+        access_end = -1.0;
+
+    // Clock gate
+    // A low phase of the gated clock shorter than CLK's is a runt, and a falling
+    // edge away from CLK's falling edge shortens the high phase. Both are checked
+    // outside reset, which may drop the gate at any instant.
+    realtime gclk_fall = -1.0;
+    bit      fall_in_reset;
+
+    always @(negedge dut.gclk) begin
+        gclk_falls++;
+        gclk_fall = $realtime;
+        fall_in_reset = (RST_N !== 1'b1);
+        if (!fall_in_reset && $realtime - PERIOD * $floor($realtime / PERIOD) > 0.001)
+            fail("gated clock fell away from a CLK falling edge");
+    end
+
+    always @(posedge dut.gclk)
+        if (RST_N === 1'b1 && !fall_in_reset && gclk_fall >= 0.0
+            && $realtime - gclk_fall < PERIOD / 2 - 0.001)
+            fail($sformatf("gated clock low for %0.3f ns only", $realtime - gclk_fall));
+
+    // Stimulus helpers
+    task automatic launch(input logic value);
+        @(posedge CLK);
+        #(LAUNCH) SLEEP = value;
+    endtask
+
+    task automatic cycles(input int count);
+        repeat (count) @(posedge CLK);
+    endtask
+
+    task automatic expect_idle(input int count, input string where);
+        int falls;
+        falls = gclk_falls;
+        cycles(count);
+        if (gclk_falls != falls)
+            fail($sformatf("gated clock ran while %s", where));
+    endtask
+
+    task automatic expect_awake(input string where);
+        if (READY !== 1'b1 || CLAMP !== 1'b0 || HEADER_OFF !== 1'b0)
+            fail($sformatf("not awake %s", where));
+    endtask
+
+    task automatic check_level(input logic value, input logic expected, input string name);
+        if (value !== expected)
+            fail($sformatf("%s is %b, expected %b", name, value, expected));
+    endtask
+
+    // Scenarios
+    realtime start;
+    int      pattern [8] = '{1, 0, 1, 1, 1, 0, 1, 1};
+    int      random_seed = 20240611;
+
+    function automatic int draw(input int limit);
+        return $unsigned($random(random_seed)) % limit;
+    endfunction
+
+    initial begin
+        RST_N = 1'b0;
+
+        // Power-on reset released in the high phase
+        #17.0 RST_N = 1'b1;
+        cycles(3);
+        expect_awake("after reset");
+        expect_idle(5, "awake with SLEEP low");
+
+        // Entry and wake, with the timing of each step
+        launch(1'b1);
+        start = $realtime - LAUNCH;
+        #(start + 1.5 * PERIOD - 0.2 - $realtime) check_level(READY, 1'b1, "READY before E1 fall");
+        #0.4 check_level(READY, 1'b0, "READY after E1 fall");
+        #(start + 2.5 * PERIOD - 0.2 - $realtime) check_level(CLAMP, 1'b0, "CLAMP before E2 fall");
+        #0.4 check_level(CLAMP, 1'b1, "CLAMP after E2 fall");
+        #(start + 3.0 * PERIOD - 0.2 - $realtime) check_level(HEADER_OFF, 1'b0, "HEADER_OFF before E3");
+        #0.4 check_level(HEADER_OFF, 1'b1, "HEADER_OFF after E3");
+        cycles(1);
+        expect_idle(6, "asleep with SLEEP high");
+        launch(1'b0);
+        start = $realtime - LAUNCH;
+        #0.1 check_level(HEADER_OFF, 1'b0, "HEADER_OFF just after SLEEP fell");
+        #(start + 1.5 * PERIOD - 0.2 - $realtime) check_level(CLAMP, 1'b1, "CLAMP before wake E1 fall");
+        check_level(READY, 1'b0, "READY before wake E1 fall");
+        #0.4 check_level(CLAMP, 1'b0, "CLAMP after wake E1 fall");
+        check_level(READY, 1'b1, "READY after wake E1 fall");
+        cycles(2);
+        expect_idle(4, "awake after wake");
+
+        // Abort after one, two and three rising edges with SLEEP high
+        for (int steps = 1; steps <= 3; steps++) begin
+            repeat (steps) launch(1'b1);
+            launch(1'b0);
+            cycles(3);
+            expect_awake($sformatf("after abort at E%0d", steps + 1));
+            expect_idle(3, "awake after abort");
+        end
+
+        // SLEEP raised again during wake
+        repeat (4) launch(1'b1);
+        launch(1'b0);
+        launch(1'b1);
+        repeat (4) launch(1'b1);
+        check_level(HEADER_OFF, 1'b1, "HEADER_OFF after re-entry");
+        launch(1'b0);
+        cycles(3);
+        expect_awake("after re-entry and wake");
+
+        // SLEEP toggling every cycle
+        // The access at each rising edge is checked against the expected pattern.
+        for (int index = 0; index <= 8; index++) begin
+            launch(index < 8 ? index % 2 == 0 : 1'b0);
+            if (index > 0 && access_at_edge != pattern[index - 1])
+                fail($sformatf("toggling: access at E%0d served %b, expected %0d",
+                               index, access_at_edge, pattern[index - 1]));
+        end
+        cycles(3);
+        expect_awake("after toggling");
+
+        // Reset at every quarter cycle of an entry, a sleep and a wake
+        for (int offset = 0; offset < 36; offset++) begin
+            cycles(1);
+            start = $realtime;
+            fork
+                begin
+                    launch(1'b1);
+                    repeat (4) launch(1'b1);
+                    launch(1'b0);
+                end
+                begin
+                    #(0.3 + 2.5 * offset) RST_N = 1'b0;
+                    #11.1 RST_N = 1'b1;
+                end
+            join
+            cycles(4);
+            expect_awake($sformatf("after reset at %0.1f ns into the sequence", 0.3 + 2.5 * offset));
+        end
+
+        // Random SLEEP with occasional resets
+        for (int cycle = 0; cycle < 400; cycle++) begin
+            launch(draw(4) != 0 ? SLEEP : ~SLEEP);
+            if (draw(50) == 0) begin
+                #(1.3 + draw(7)) RST_N = 1'b0;
+                #(2.1 + draw(13)) RST_N = 1'b1;
+            end
+        end
+        launch(1'b0);
+        cycles(4);
+        expect_awake("after the random run");
+
+        $display("served accesses = %0d", served);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
