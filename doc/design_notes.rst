@@ -80,3 +80,68 @@ Time column written twice
    column, and the reader appended both into one, so every sample appeared
    twice. The decks now list their vectors, and the reader rejects a table
    that names a column twice.
+
+Output register lost its data at the sense-enable edge
+   With random traffic at tt, a few reads returned 0 for a stored 1. The
+   output register's slave transmission gate opens while its hold gate is
+   still on, so the output inverter, loaded by the output NOR gate, fought
+   the master's forward inverter through the slave node. The master's
+   forward inverter lost, the master flipped back through its own hold
+   gate, and the register kept the old value. The forward inverter is now
+   0.6/0.4 um, twice the output inverter, and the sense-enable driver is
+   1.0/2.0 um for a sharp edge into the four registers.
+
+Timestep too small near the read phase
+   Several whole-macro runs stopped with "timestep too small", always in
+   the read phase, once the tolerance was loosened to ``reltol=2e-3`` or with
+   the gear method. ngspice named the clock pin or the clock driver, where
+   nothing moves at that time. They came close to the sense-enable edge,
+   where the race above happens, but whether the race caused them was not
+   established. The benches run with the default trapezoidal
+   method and tolerances, the pins are driven by standard-cell buffers
+   instead of resistors (whose picosecond time constant made the pin nodes
+   stiff), and the maximum step is 0.2 ns.
+
+Open failures
+-------------
+
+Runs stopped by "timestep too small"
+   In the CI run, five of the ten pattern halves at 100 MHz, both stretch
+   halves and the access run at ss 0 C stopped with "timestep too small",
+   always in the high phase between 1 and 3 ns after the rising edge, that
+   is during the read. ngspice named a node of the clock driver, where
+   nothing moves at that time. Loosening ``reltol`` to 2e-3, the gear method,
+   a maximum step of 0.5 ns or more and ``rshunt=1e12`` each made it come
+   earlier. One direct run of the failing ss half without KLU went past the
+   point where the KLU run had stopped, but it was not run to the end, so
+   the solver is suspected and not shown to be the cause. Until this is
+   solved the rows that these runs feed are listed as open.
+
+Writes of 1111 failing at ss
+   In the ss half that completed (pattern 0), every word of 1111 from word 47
+   on read back as 0000, while words of 0000 read back right and no wrong
+   wordline or precharge release was seen. The cause has not been found yet.
+
+Departures from the plan
+------------------------
+
+Sourceline select follows the registered group
+   The sourceline of a group is grounded as soon as the registered read
+   address selects it, not with the read enable. The sourcelines then move
+   only when the group changes, which is the point of selective sourceline
+   drive, and a grounded sourceline draws nothing while every read wordline
+   is closed. The read enable still gates every read wordline and the
+   precharge release, which is what removes the hazard of an old row
+   opening at the rising edge.
+
+Three-transistor local write wordline gate
+   Each local write wordline is a pMOS that passes one of four word-pulse
+   lines when its row is selected, with two nMOS pull-downs, instead of an
+   AND gate with an inverter driver. This saves about 200 devices, which
+   matters for simulation time, and still gives wordline = pulse AND row AND
+   word.
+
+Edge-triggered output register
+   The output is a register clocked by the sense enable rather than a latch
+   opened by it, so Q changes exactly once per read, at the sense-enable
+   edge, and cannot follow a late bitline.

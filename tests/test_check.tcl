@@ -96,6 +96,21 @@ test check-access-short {a waveform cut short fails the run} -body {
     check::access [waves::read [synthesize $scratch/access6.txt 60 [access_columns {}]]]
 } -returnCodes error -match glob -result {*clock edges*}
 
+# Indices of the cycles for which a condition on $cycle holds; the condition
+# is evaluated in the caller, with its variable cycle set to each cycle
+proc cycles_where {table condition} {
+    upvar 1 cycle current
+    set result {}
+    set index 0
+    foreach current [cycles::filled $table] {
+        if {[uplevel 1 [list expr $condition]]} {
+            lappend result $index
+        }
+        incr index
+    }
+    return $result
+}
+
 proc pattern_columns {pattern {faults {}}} {
     set table [cycles::patterns]
     set reads [cycles::expected_reads $table [cycles::patterns_preset $pattern] $pattern]
@@ -104,37 +119,16 @@ proc pattern_columns {pattern {faults {}}} {
         dict set columns v(q$bit) [list q_bit $reads {} $bit]
     }
     for {set row 0} {$row < 16} {incr row} {
-        set cycles {}
-        set index 0
-        foreach cycle [cycles::filled $table] {
-            if {[dict get $cycle re] && [cycles::row_of [dict get $cycle ra]] == $row} {
-                lappend cycles $index
-            }
-            incr index
-        }
+        set cycles [cycles_where $table {[dict get $cycle re] && [cycles::row_of [dict get $cycle ra]] == $row}]
         dict set columns v(xdut.rwl$row) [list pulse $cycles 1.0 5.2]
     }
     for {set group 0} {$group < 4} {incr group} {
-        set cycles {}
-        set index 0
-        foreach cycle [cycles::filled $table] {
-            if {[dict get $cycle re] && ([dict get $cycle ra] >> 4) == $group} {
-                lappend cycles $index
-            }
-            incr index
-        }
+        set cycles [cycles_where $table {[dict get $cycle re] && ([dict get $cycle ra] >> 4) == $group}]
         dict set columns v(xdut.pchb$group) [list pulse $cycles 1.0 5.2]
     }
     for {set line 0} {$line < 64} {incr line} {
-        set cycles {}
-        set index 0
-        foreach cycle [cycles::filled $table] {
-            set address [dict get $cycle wa]
-            if {[dict get $cycle we] && 4 * [cycles::row_of $address] + ($address >> 4) == $line} {
-                lappend cycles $index
-            }
-            incr index
-        }
+        set cycles [cycles_where $table {[dict get $cycle we] &&
+            4 * [cycles::row_of [dict get $cycle wa]] + ([dict get $cycle wa] >> 4) == $line}]
         dict set columns v(xdut.wwl$line) [list pulse $cycles 5.5 7.5]
     }
     return [dict merge $columns $faults]

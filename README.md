@@ -72,3 +72,121 @@ runs):
     make check
 
 `make sim` with an unknown corner stops and lists the valid ones.
+
+## How it works
+
+Every input is taken by a rising-edge register in the periphery. The read
+uses the high phase of the clock and the write the low phase, so a read and
+a write can share a cycle without a second array port on the write side.
+
+A read starts when the self-timed read enable (REN) rises, after a delay
+chain that copies the register and decoder path with margin at the fast
+corner. REN opens the addressed read wordline and releases the precharge of
+the four columns of the addressed group, whose sourcelines were grounded
+as soon as the registered address selected the group. A stored 1 discharges
+its read bitline, the skewed sense inverter trips, and the column mux passes
+the selected group. The sense enable, a long-channel delay chain from REN,
+clocks the output register once, so Q changes once per read. REN falls with
+the clock and the precharge restores the bitline in the low phase.
+
+A write drives the write bitlines of the addressed word from the rising
+edge, through per-column cross-coupled drivers enabled by the word select,
+so only that word's bitlines move and only when its data changes. The local
+write wordline of the word is a pulse that starts at the falling edge and
+ends before the next rising edge at every corner, so new data can never
+reach the last word.
+
+The sleep sequencer is synthesised to sg13g2 standard cells on VDD. Its
+clock is held high by one OR gate in both stable states, so a running CLK
+costs nothing while asleep.
+
+| Step | Edge (SLEEP launched after E0) | Action |
+|---|---|---|
+| Entry | E1 | SLEEP seen; the access taken at E1 completes |
+| | E1 + half | READY falls, no access is taken from E2 |
+| | E2 + half | clamps on: wordlines held low, decoders held off, enable registers and output register cleared, Q low |
+| | E3 | header off and VDDP pulled to VSS |
+| Wake | SLEEP falls | header on at once, VDDP charges |
+| | E1 | SLEEP seen low; the enable registers still take 0 because READY is low |
+| | E1 + half | clamps off, READY rises |
+| | E2 | first access served |
+
+## Benches
+
+The benches are plain ngspice decks in `benches/`, run by `signoff` at the
+corners of the locked limits. Every pin is driven by a standard-cell buffer
+from a PWL source with 100 ps edges, launched 200 ps after the rising edge,
+and Q and READY each drive a standard-cell input. The pin sources and the
+array presets are written by `benches/stimulus.tcl` from the cycle tables
+in `benches/cycles.tcl` (`make stimulus`), and `benches/check.tcl` turns the
+waveforms into figures. A run whose waveform is missing or cut short gives
+no figure.
+
+| Bench | Figures | What it runs |
+|---|---|---|
+| `patterns` | `bit_errors`, `bits_checked`, `clock_mhz` | whole macro, 68 cycles: `pattern` 0 presets the complement of the physical checkerboard and writes the checkerboard to words 0 to 63 while reading word i-1 in the same cycles, `pattern` 1 the reverse, then words of 0011 and 0101; a wordline or precharge release other than the addressed one counts as an error too |
+| `access` | `t_clk_q_ns` | whole macro: reads of row 15 walking the four groups with every Q bit changing, a write toggling every bit in the same cycles, then a read and write of one word in one cycle (must return the old word) and its read-back |
+| `droop` | `unselected_mv` | one column with its drivers and loads, first read after deselection, every cell of the read row storing 1 |
+| `power` | `active_uw` | whole macro, 32 cycles of random addresses and data on both ports after four warm-up cycles |
+| `sleep` | `i_sleep_ua`, `bits_lost`, `t_wake_ns` | whole macro: a 1111 read at E1 checked at E2, sleep with CLK running, current over the last 100 ns before release, wake with the read presented every cycle and a write held in the unserved cycle, every storage node compared |
+| `sequencer` | `failures`, `reset_unknowns` | self-checking testbench and reset test of the RTL in Icarus |
+
+## Results
+
+All figures below come from one `make check` on a clean clone of this
+revision (the CI run), on schematics: every block is transistors with
+estimated wire loads, and no layout has been drawn or extracted yet, so the
+rows that name an extracted column are judged on the schematic column.
+Rows that are not met, or have no figure, are listed in `signoff/pending`
+with their reasons.
+
+| Row | Limit | Result | Corner | Status |
+|---|---|---|---|---|
+| `function_tt` | 0 bit errors | pattern 0: 0 of 264; pattern 1: no figure, ngspice stops at 302 ns ("timestep too small") | tt 1.2 V 27 C | open |
+| `patterns` | 0 bit errors | 0 at tt, ff and fs in one half each; ss pattern 0: 40; ff pattern 0: 1; no figure for tt, ss and sf pattern 1 and sf and fs pattern 0 | all five | open |
+| `patterns_bits` | 256 or more | 264 in every run that completes | all five | open |
+| `patterns_clock` | 100 MHz or more | 100.0 MHz in every run that completes | all five | open |
+| `read_access` | 5 ns | 4.07 ns at 85 C; 0 C stops at 71 ns ("timestep too small") | ss 1.08 V | open |
+| `rbl_droop` | 100 mV | 33.6 mV, worst of 30 mismatch samples | ff 1.32 V 85 C | met |
+| `active_power` | 120 uW | 104.4 uW (1.04 pJ a cycle: 103.3 uW through the header, 1.1 uW for the array and always-on blocks) | tt 1.2 V 27 C | met |
+| `sleep_current` | 2 uA | 0.144 uA with CLK running | ff 1.32 V 85 C | met |
+| `sleep_retention` | 0 bits | 0 of 256 storage nodes changed | ff 1.32 V 85 C | met |
+| `wake_time` | 30 ns | 23.4 ns | ss 1.08 V 0 C | met |
+| `sequencer_bench` | 0 failures | 0 | RTL, Icarus | met |
+| `sequencer_reset` | 0 unknowns | 0 | RTL, Icarus | met |
+| `model_access`, `flow_*` | | not built yet | | open |
+| `patterns_1v0` (stretch) | 0 bit errors | both runs stop with "timestep too small" | ss 1.0 V 50 MHz | printed |
+| `read_energy` (stretch) | 0.3 pJ | model not built yet | | printed |
+
+The sleep bench also gives VDDP below 0.1 mV before release, the 1111 read
+taken at E1 of entry intact at E2, and no write taken in the unserved cycle
+of wake, at ff and at ss.
+
+In a direct ngspice run of the access cycles at ss 1.08 V 0 C (schematic,
+before the sense-enable driver was widened), the read path took about
+1.1 ns from REN to the column mux and the sense enable came 0.75 ns later.
+
+## Simulation cost
+
+The macro has 3,866 MOS devices (2,288 in the array, 852 in the row
+decoders, 272 in the readout, 232 in the synthesised sequencer) and about
+13,300 circuit equations. A whole-macro run costs about 12 us of CPU per
+device and Newton iteration with eight runs side by side, at 80 to 100
+timepoints a cycle and about 5.5 iterations a timepoint, plus 2 to 3 minutes
+for the operating point. The 11-cycle access run at ss took 7 minutes, and a
+68-cycle pattern half 25 to 30 minutes. The CI run (`make check` on eight
+cores, every bench at every corner) took 61 minutes of wall time, with five
+pattern runs stopping early, so a run where every half completes will take
+longer.
+
+## Files
+
+| Folder | Content |
+|---|---|
+| `spice/` | one block a file: `nlb_bitcell`, `nlb_column`, `nlb_array`, `nlb_dff`, `nlb_rowdec` (generated by `scripts/gen_rowdec.tcl`), `nlb_write`, `nlb_readout`, `nlb_power`, and the top `niplinebuffer` |
+| `rtl/`, `tb/` | sleep sequencer and its Icarus testbenches |
+| `scripts/` | synthesis of the sequencer to a SPICE netlist of kit cells (`make build` writes `build/seq/nlb_sleep_seq.sp`) |
+| `benches/` | ngspice decks, cycle tables, stimulus writer and waveform checker |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review and design notes |
+| `tests/` | unit tests of the scripts (`make test`) |
