@@ -3,8 +3,9 @@
 niplinebuffer is a 256-bit SRAM hard macro for IHP SG13G2, organised as 64
 words of 4 bits with one read port and one write port. It is meant for the
 line buffers of a vision accelerator, where every cycle reads the pixel of the
-previous line and overwrites it with the new one. Both ports work in the same
-cycle at 100 MHz from 1.08 to 1.32 V and 0 to 85 C.
+previous line and overwrites it with the new one. It is specified for a read
+and a write in every cycle at 100 MHz from 1.08 to 1.32 V and 0 to 85 C; the
+results below show how far this first cut meets that.
 
 The bit cell is an 8T cell: a 6T latch in sg13_lv MOS and a two-transistor
 read stack whose source is a column sourceline. The sourceline of a column is
@@ -31,11 +32,12 @@ clamps hold every wordline low while the header is off.
       |         nlb_array          |<------------+       | WL clamps     |
       | 16 x nlb_column: 16 cells, |             |       +-------+-------+
       | precharge, SSD driver,     |   SO[15:0]  |               |
-      | sense inverter, write drv  |------->+----+--------+    VDDP to the
-      +----------------------------+        | nlb_readout |    periphery
+      | sense inverter, write drv  |------->+----+---------+   VDDP to the
+      +----------------------------+        | nlb_readout  |   periphery
                                             | group select,|
                                             | sense enable,|
-                                            | mux, latch   |--> Q[3:0]
+                                            | mux, output  |--> Q[3:0]
+                                            | register     |
                                             +--------------+
 ```
 
