@@ -176,10 +176,10 @@ decoders, 272 in the readout, 232 in the synthesised sequencer) and about
 device and Newton iteration with eight runs side by side, at 80 to 100
 timepoints a cycle and about 5.5 iterations a timepoint, plus 2 to 3 minutes
 for the operating point. The 11-cycle access run at ss took 7 minutes, and a
-68-cycle pattern half 25 to 30 minutes. The CI run (`make check` on eight
-cores, every bench at every corner) took 61 minutes of wall time, with five
-pattern runs stopping early, so a run where every half completes will take
-longer.
+68-cycle pattern half 25 to 30 minutes. `.ci/run` on a clean clone (`make check` on eight
+cores, every bench at every corner) took 57 minutes of wall time and ended
+with SIGNOFF OPEN. Five pattern runs stopped early in it, so a run where
+every half completes will take longer.
 
 ## Files
 
