@@ -91,17 +91,6 @@ Output register lost its data at the sense-enable edge
    0.6/0.4 um, twice the output inverter, and the sense-enable driver is
    1.0/2.0 um for a sharp edge into the four registers.
 
-Timestep too small near the read phase
-   Several whole-macro runs stopped with "timestep too small", always in
-   the read phase, once the tolerance was loosened to ``reltol=2e-3`` or with
-   the gear method. ngspice named the clock pin or the clock driver, where
-   nothing moves at that time. They came close to the sense-enable edge,
-   where the race above happens, but whether the race caused them was not
-   established. The benches run with the default trapezoidal
-   method and tolerances, the pins are driven by standard-cell buffers
-   instead of resistors (whose picosecond time constant made the pin nodes
-   stiff), and the maximum step is 0.2 ns.
-
 Open failures
 -------------
 
@@ -114,8 +103,12 @@ Runs stopped by "timestep too small"
    a maximum step of 0.5 ns or more and ``rshunt=1e12`` each made it come
    earlier. One direct run of the failing ss half without KLU went past the
    point where the KLU run had stopped, but it was not run to the end, so
-   the solver is suspected and not shown to be the cause. Until this is
-   solved the rows that these runs feed are listed as open.
+   the solver is suspected and not shown to be the cause. The benches keep
+   the setting with the fewest failures seen: the default trapezoidal method
+   and tolerances, a 0.2 ns maximum step, and pins driven by standard-cell
+   buffers instead of 200 ohm resistors, whose picosecond time constant made
+   the pin nodes stiff. Until this is solved the rows that these runs feed
+   are listed as open.
 
 Writes of 1111 failing at ss
    In the ss half that completed (pattern 0), every word of 1111 from word 47

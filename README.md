@@ -135,8 +135,9 @@ no figure.
 
 ## Results
 
-All figures below come from one `make check` on a clean clone of this
-revision (the CI run), on schematics: every block is transistors with
+All figures below come from `.ci/run` (`make check`) on a clean clone of
+commit 031c9f8, whose benches and circuits are those of this revision, and
+agree exactly with an earlier run on commit 4bac3d8. They are on schematics: every block is transistors with
 estimated wire loads, and no layout has been drawn or extracted yet, so the
 rows that name an extracted column are judged on the schematic column.
 Rows that are not met, or have no figure, are listed in `signoff/pending`
