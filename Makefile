@@ -7,9 +7,11 @@ CORNER ?= tt_1v20_27c
 export TMPDIR ?= /tmp
 
 SEQ_NETLIST := build/seq/nlb_sleep_seq.sp
+BLOCKS := $(addprefix spice/,nlb_bitcell.sp nlb_column.sp nlb_array.sp nlb_dff.sp nlb_rowdec.sp \
+    nlb_write.sp nlb_readout.sp nlb_power.sp) $(SEQ_NETLIST) spice/niplinebuffer.sp
 STIMULUS := $(addprefix build/stim/,patterns.inc access.inc power.inc sleep.inc)
 
-.PHONY: all build sim check test signoff stimulus column model flow datasheet clean
+.PHONY: all build sim check test nets signoff stimulus column model flow datasheet clean
 
 all: build
 
@@ -36,8 +38,12 @@ sim:
 test:
 	tclsh tests/all.tcl
 
+# Every device of the expanded macro on the net it was drawn to
+nets: $(SEQ_NETLIST)
+	tclsh scripts/check_nets.tcl --top niplinebuffer $(BLOCKS)
+
 # Everything from source, the unit tests, then the whole sign-off
-check: build test
+check: build test nets
 	signoff run $(CONFIG); status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

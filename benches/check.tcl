@@ -17,7 +17,7 @@ namespace eval check {
 # Rising CLK edges at mid-supply, one for each cycle of the table and one more
 proc check::edges {table waves} {
     set times [waves::column $waves time]
-    set half [expr {[lindex [waves::column $waves vdd] 0] / 2.0}]
+    set half [expr {[lindex [waves::column $waves vpwr] 0] / 2.0}]
     set edges [waves::crossings $times [waves::column $waves clk] $half rise]
     if {[llength $edges] < [llength $table] + 1} {
         error "[llength $edges] clock edges for [llength $table] cycles"
@@ -27,7 +27,7 @@ proc check::edges {table waves} {
 
 proc check::bit {waves name at} {
     set times [waves::column $waves time]
-    set half [expr {[lindex [waves::column $waves vdd] 0] / 2.0}]
+    set half [expr {[lindex [waves::column $waves vpwr] 0] / 2.0}]
     return [expr {[waves::value_at $times [waves::column $waves $name] $at] > $half}]
 }
 
@@ -51,7 +51,7 @@ proc check::read_errors {table memory pattern waves edges} {
 # Whether a line goes above mid-supply anywhere in [start, stop]
 proc check::active {waves name start stop} {
     set times [waves::column $waves time]
-    set half [expr {[lindex [waves::column $waves vdd] 0] / 2.0}]
+    set half [expr {[lindex [waves::column $waves vpwr] 0] / 2.0}]
     lassign [waves::extremes $times [waves::column $waves $name] $start $stop] low high
     return [expr {$high > $half}]
 }
@@ -114,7 +114,7 @@ proc check::access {waves} {
     set table [cycles::access]
     set edges [edges $table $waves]
     set times [waves::column $waves time]
-    set half [expr {[lindex [waves::column $waves vdd] 0] / 2.0}]
+    set half [expr {[lindex [waves::column $waves vpwr] 0] / 2.0}]
     lassign [read_errors $table [cycles::access_preset] 0 $waves $edges] wrong checked
     if {$wrong} {
         error "$wrong of $checked bits read wrong, so no access time is given"
@@ -155,8 +155,8 @@ proc check::access {waves} {
 
 proc check::supply_power {waves start stop} {
     set times [waves::column $waves time]
-    set vdd [lindex [waves::column $waves vdd] 0]
-    set current [waves::mean $times [waves::column $waves i(vvdd)] $start $stop]
+    set vdd [lindex [waves::column $waves vpwr] 0]
+    set current [waves::mean $times [waves::column $waves i(vpwr)] $start $stop]
     return [expr {-$current * $vdd}]
 }
 
@@ -171,7 +171,7 @@ proc check::power {waves} {
     set stop [lindex $edges 37]
     set power [supply_power $waves $start $stop]
     set times [waves::column $waves time]
-    set vdd [lindex [waves::column $waves vdd] 0]
+    set vdd [lindex [waves::column $waves vpwr] 0]
     set header [waves::column $waves {@n.xdut.xpower.xmhdr.nsg13_hv_pmos[ids]}]
     set periphery [expr {abs([waves::mean $times $header $start $stop]) * $vdd}]
     return [list active_uw [expr {$power * 1e6}] \
@@ -184,7 +184,7 @@ proc check::sleep {waves} {
     set table [cycles::sleep]
     set edges [edges $table $waves]
     set times [waves::column $waves time]
-    set vdd [lindex [waves::column $waves vdd] 0]
+    set vdd [lindex [waves::column $waves vpwr] 0]
     set half [expr {$vdd / 2.0}]
 
     # read taken at E1 of entry, seen at E2
@@ -204,7 +204,7 @@ proc check::sleep {waves} {
         error "SLEEP falls [llength $release] times"
     }
     set release [lindex $release 0]
-    set current [waves::mean $times [waves::column $waves i(vvdd)] \
+    set current [waves::mean $times [waves::column $waves i(vpwr)] \
         [expr {$release - 105e-9}] [expr {$release - 5e-9}]]
     set vddp [waves::value_at $times [waves::column $waves xdut.vddp] [expr {$release - 5e-9}]]
 

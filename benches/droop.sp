@@ -1,8 +1,8 @@
 * droop: unselected read-bitline droop on the first read after deselection
 
 * supplies
-Vdd  VDD 0 {vdd}
-Rhdr VDD VDDP 60 $ header on-resistance
+Vpwr vpwr 0 {vdd}
+Rhdr vpwr VDDP 60 $ header on-resistance
 
 * stimulus
 * The group was selected in the previous cycle, so SL starts grounded and
@@ -27,10 +27,10 @@ Cw_rwl RWL0 0 8f $ wire load
 * columns
 Xdut RWL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ PCHBU SLSELU 0 0 SOU VDD VDDP 0 nlb_column
++ PCHBU SLSELU 0 0 SOU vpwr VDDP 0 nlb_column
 Xref RWL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ PCHBS SLSELS 0 0 SOS VDD VDDP 0 nlb_column
++ PCHBS SLSELS 0 0 SOS vpwr VDDP 0 nlb_column
 Xldu sou_b SOU VDDP 0 sg13g2_inv_1
 Xlds sos_b SOS VDDP 0 sg13g2_inv_1
 

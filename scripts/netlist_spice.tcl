@@ -1,7 +1,9 @@
 # Gate-level Verilog to SPICE subcircuit conversion
 
 namespace eval ::netlist_spice {
-    variable supplies {VDD VSS}
+    # kit supply pin and the net it lands on; no net may share a name with a
+    # deck parameter such as vdd, because ngspice renames those on long lines
+    variable supplies {VDD VPWR VSS VSS}
 }
 
 # File input
@@ -343,12 +345,13 @@ proc ::netlist_spice::netlist_to_spice {verilog_text spice_lib_text top} {
 
     # Names
     set used [dict create]
-    foreach supply $supplies {
+    set supply_nets [dict values $supplies]
+    foreach supply $supply_nets {
         dict set used [string tolower $supply] 1
     }
     dict set used 0 1
     dict set used gnd 1
-    set node_names [dict create 1'b1 [lindex $supplies 0] 1'b0 [lindex $supplies 1]]
+    set node_names [dict create 1'b1 [lindex $supply_nets 0] 1'b0 [lindex $supply_nets 1]]
     foreach bit $port_bits {
         dict set node_names $bit [safe_name $bit used]
     }
@@ -377,9 +380,9 @@ proc ::netlist_spice::netlist_to_spice {verilog_text spice_lib_text top} {
                 }
             }
             if {$net eq {}} {
-                set supply [lsearch -exact -inline -nocase $supplies $pin]
+                set supply [lsearch -exact -inline -nocase [dict keys $supplies] $pin]
                 if {$supply ne {}} {
-                    lappend nodes $supply
+                    lappend nodes [dict get $supplies $supply]
                     continue
                 }
                 error "netlist_spice: pin '$pin' of instance '$name' ($cell) is not connected"
@@ -394,7 +397,7 @@ proc ::netlist_spice::netlist_to_spice {verilog_text spice_lib_text top} {
         lappend lines "$instance_name [join $nodes] $spice_cell"
     }
 
-    set header [concat [lmap bit $port_bits {dict get $node_names $bit}] $supplies]
+    set header [concat [lmap bit $port_bits {dict get $node_names $bit}] $supply_nets]
     set text ".subckt $top [join $header]\n"
     foreach line $lines {
         append text $line \n

@@ -1,10 +1,10 @@
 * nlb_bitcell: 8T bit cell with decoupled read stack
 
-.subckt nlb_bitcell WWL WBL WBLB RWL RBL SL VDD VSS
+.subckt nlb_bitcell WWL WBL WBLB RWL RBL SL VPWR VSS
 
 * latch
-XMPU_q  q  qb VDD VDD sg13_lv_pmos w=0.15u l=0.3u  $ long L cuts pMOS leakage, weak pull-up also eases the write
-XMPU_qb qb q  VDD VDD sg13_lv_pmos w=0.15u l=0.3u  $ long L cuts pMOS leakage, weak pull-up also eases the write
+XMPU_q  q  qb VPWR VPWR sg13_lv_pmos w=0.15u l=0.3u  $ long L cuts pMOS leakage, weak pull-up also eases the write
+XMPU_qb qb q  VPWR VPWR sg13_lv_pmos w=0.15u l=0.3u  $ long L cuts pMOS leakage, weak pull-up also eases the write
 XMPD_q  q  qb VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, the read port never loads the latch
 XMPD_qb qb q  VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, the read port never loads the latch
 

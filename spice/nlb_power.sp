@@ -3,18 +3,18 @@
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WWL16 WWL17 WWL18 WWL19 WWL20 WWL21 WWL22 WWL23 WWL24 WWL25 WWL26 WWL27 WWL28 WWL29 WWL30 WWL31
 + WWL32 WWL33 WWL34 WWL35 WWL36 WWL37 WWL38 WWL39 WWL40 WWL41 WWL42 WWL43 WWL44 WWL45 WWL46 WWL47 WWL48 WWL49 WWL50 WWL51 WWL52 WWL53 WWL54 WWL55 WWL56 WWL57 WWL58 WWL59 WWL60 WWL61 WWL62 WWL63
-+ VDD VDDP VSS
++ VPWR VDDP VSS
 
 * header gate driver, always on
 XMh1n hg_b HDR_OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMh1p hg_b HDR_OFF VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMh1p hg_b HDR_OFF VPWR VPWR sg13_lv_pmos w=1.0u l=0.13u
 XMh2n hg hg_b VSS VSS sg13_lv_nmos w=2.0u l=0.13u $ pulls the header gate down in about 1 ns on wake
-XMh2p hg hg_b VDD VDD sg13_lv_pmos w=4.0u l=0.13u $ about 0.7 pF of thick-oxide gate
+XMh2p hg hg_b VPWR VPWR sg13_lv_pmos w=4.0u l=0.13u $ about 0.7 pF of thick-oxide gate
 
 * periphery header
 * Forty fingers of 10 um give about 2.8 mA in saturation at ss, so VDDP reaches 95 %
 * within about 7 ns of release.
-XMhdr VDDP hg VDD VDD sg13_hv_pmos w=400u l=0.4u ng=40
+XMhdr VDDP hg VPWR VPWR sg13_hv_pmos w=400u l=0.4u ng=40
 
 * VDDP pull-down, on with the header off
 * Without it the periphery only leaks down and the sleep state depends on how long it lasted.
@@ -27,9 +27,9 @@ Xdec2 VDDP VSS cap_cmim w=40u l=40u $ about 2.4 pF
 
 * clamp net buffer, always on
 XMc1n clamp_b CLAMP_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMc1p clamp_b CLAMP_IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMc1p clamp_b CLAMP_IN VPWR VPWR sg13_lv_pmos w=1.0u l=0.13u
 XMc2n CLAMP clamp_b VSS VSS sg13_lv_nmos w=2.0u l=0.13u $ 80 clamp gates and the periphery blocking inputs
-XMc2p CLAMP clamp_b VDD VDD sg13_lv_pmos w=4.0u l=0.13u
+XMc2p CLAMP clamp_b VPWR VPWR sg13_lv_pmos w=4.0u l=0.13u
 Cw_clamp CLAMP VSS 30f $ wire load
 
 * wordline clamps, always on

@@ -58,7 +58,7 @@ proc access_columns {delays {reads {}}} {
     if {![llength $reads]} {
         set reads [cycles::expected_reads [cycles::access] [cycles::access_preset] 0]
     }
-    set columns [dict create v(clk) clock v(vdd) {constant 1.2}]
+    set columns [dict create v(clk) clock v(vpwr) {constant 1.2}]
     for {set bit 0} {$bit < 4} {incr bit} {
         dict set columns v(q$bit) [list q_bit $reads $delays $bit]
     }
@@ -114,7 +114,7 @@ proc cycles_where {table condition} {
 proc pattern_columns {pattern {faults {}}} {
     set table [cycles::patterns]
     set reads [cycles::expected_reads $table [cycles::patterns_preset $pattern] $pattern]
-    set columns [dict create v(clk) clock v(vdd) {constant 1.2} v(pattern_node) [list constant $pattern]]
+    set columns [dict create v(clk) clock v(vpwr) {constant 1.2} v(pattern_node) [list constant $pattern]]
     for {set bit 0} {$bit < 4} {incr bit} {
         dict set columns v(q$bit) [list q_bit $reads {} $bit]
     }
@@ -163,7 +163,7 @@ test check-patterns-late-wordline {a write wordline still open at the next edge 
 } -result 1
 
 test check-power-known {power of a known supply current} -body {
-    set columns [dict create v(clk) clock v(vdd) {constant 1.2} i(vvdd) {constant -5e-5} \
+    set columns [dict create v(clk) clock v(vpwr) {constant 1.2} i(vpwr) {constant -5e-5} \
         {@n.xdut.xpower.xmhdr.nsg13_hv_pmos[ids]} {constant -3e-5}]
     set reads [cycles::expected_reads [cycles::power] [cycles::power_preset] 0]
     for {set bit 0} {$bit < 4} {incr bit} {
