@@ -4,9 +4,9 @@
 .include ../spice/niplinebuffer.sp
 .include stim/power.inc
 
-Vvdd VDD 0 {vdd}
+Vpwr vpwr 0 {vdd}
 Vbench bench_vdd 0 {vdd}
-Xdut CLK RE RA0 RA1 RA2 RA3 RA4 RA5 WE WA0 WA1 WA2 WA3 WA4 WA5 D0 D1 D2 D3 SLEEP RST_N Q0 Q1 Q2 Q3 READY VDD 0 niplinebuffer
+Xdut CLK RE RA0 RA1 RA2 RA3 RA4 RA5 WE WA0 WA1 WA2 WA3 WA4 WA5 D0 D1 D2 D3 SLEEP RST_N Q0 Q1 Q2 Q3 READY vpwr 0 niplinebuffer
 
 * output loads, one standard-cell input each, on the bench supply
 Xload0 q0_load Q0 bench_vdd 0 sg13g2_inv_1
@@ -14,16 +14,20 @@ Xload1 q1_load Q1 bench_vdd 0 sg13g2_inv_1
 Xload2 q2_load Q2 bench_vdd 0 sg13g2_inv_1
 Xload3 q3_load Q3 bench_vdd 0 sg13g2_inv_1
 Xloadr ready_load READY bench_vdd 0 sg13g2_inv_1
+Cw_q0 q0_load 0 2f $ wire load
+Cw_q1 q1_load 0 2f $ wire load
+Cw_q2 q2_load 0 2f $ wire load
+Cw_q3 q3_load 0 2f $ wire load
+Cw_ready ready_load 0 2f $ wire load
 
-.option klu
-.tran 100p {period_ns*38.25e-9} 0 0.2n
+.tran 100p {period_ns*38.25e-9} 0 0.1n
 
 .control
-save v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) i(vvdd) v(xdut.vddp) @n.xdut.xpower.xmhdr.nsg13_hv_pmos[ids]
+save v(clk) v(vpwr) v(q0) v(q1) v(q2) v(q3) i(vpwr) v(xdut.vddp) @n.xdut.xpower.xmhdr.nsg13_hv_pmos[ids]
 run
 linearize
 set wr_singlescale
 set wr_vecnames
-wrdata power.txt v(clk) v(vdd) v(q0) v(q1) v(q2) v(q3) i(vvdd) v(xdut.vddp) @n.xdut.xpower.xmhdr.nsg13_hv_pmos[ids]
+wrdata power.txt v(clk) v(vpwr) v(q0) v(q1) v(q2) v(q3) i(vpwr) v(xdut.vddp) @n.xdut.xpower.xmhdr.nsg13_hv_pmos[ids]
 .endc
 .end
