@@ -63,6 +63,26 @@ Buffers inserted behind the header gate
 Benches and simulation
 ----------------------
 
+Array and row-decoder n-wells on a floating net
+   Every whole-macro figure of the first landing was taken with the bit
+   cells and the row-decoder pMOS bulks on a net called ``xdut.{vdd}``.
+   ngspice 45 renames a node that shares its name with a parameter when the
+   instance line has about 100 nodes or more, and ``Xarray`` and
+   ``Xrowdec`` passed ``VDD`` while every deck defines ``vdd``. The net was
+   fed only through forward-biased junctions from VDDP, sat at 0.92 V at tt
+   and sank from 1.08 V to 0.68 V over 68 cycles at ss, which is why every
+   stored 1 of the ss pattern-0 half read back as 0 from word 47 on. The
+   always-on supply is now ``VPWR`` in every netlist and bench (the pin is
+   still called VDD in the documents), and ``make nets`` fails on any device
+   node of the expanded macro that holds a brace.
+
+Net check misread the listing
+   ngspice prints "output of command 'listing' will be truncated" on stderr
+   for each long model line, and with both streams on one pipe the warning
+   landed inside device lines, so 11 of the 512 cell pull-ups went missing
+   from a device list drawn from it. The listing is now read from stdout
+   alone.
+
 Cells left half-written by a ``uic`` start
    Starting the transient with ``uic`` and ``.ic`` on the storage nodes left
    many cells with Q near 0.57 V for tens of nanoseconds in the whole macro,
@@ -91,29 +111,57 @@ Output register lost its data at the sense-enable edge
    0.6/0.4 um, twice the output inverter, and the sense-enable driver is
    1.0/2.0 um for a sharp edge into the four registers.
 
+Runs stopped by "timestep too small" at the sense-enable edge
+   Whole-macro runs stopped 2 to 3 ns after a rising edge, and ngspice named
+   the bench's clock-buffer node, which is only the first free node that it
+   checks. A run of the tt pattern-0 half that saved every node stopped at
+   342.4 ns, one step after the sense-enable chain had switched and the four
+   output registers had started to capture in a single 0.165 ns step. The
+   same half ran to the end with the Sparse solver, and with KLU and a
+   0.1 ns maximum step. KLU refactors with the pivots of its last full
+   factorization and re-pivots only on an exact zero, so a large step across
+   a sharp edge can leave it with unstable pivots and a wrong solution from
+   which Newton does not recover. The trapezoidal rule made it worse by
+   ringing the stack nodes. The benches now run Gear with KLU and a maximum
+   step of one hundredth of the period (0.1 ns at 100 MHz). Sparse costs 1.5
+   times KLU and the smaller step about 1.2 times, measured on the same half.
+   Attempts that did not help: ``reltol`` of 2e-3, ``rshunt``, and a larger
+   maximum step (0.4 ns at 50 MHz stopped the stretch halves at 103 and
+   132 ns).
+
+Cells half-written at ss (void)
+   In the first ss pattern-0 half every 1111 word from word 47 on read back
+   as 0000. That run had the array on the floating net described above.
+   With the supply renamed the same half reads all 264 bits right.
+
 Open failures
 -------------
 
-Runs stopped by "timestep too small"
-   In the CI run, five of the ten pattern halves at 100 MHz, both stretch
-   halves and the access run at ss 0 C stopped with "timestep too small",
-   always in the high phase between 1 and 3 ns after the rising edge, that
-   is during the read. ngspice named a node of the clock driver, where
-   nothing moves at that time. Loosening ``reltol`` to 2e-3, the gear method,
-   a maximum step of 0.5 ns or more and ``rshunt=1e12`` each made it come
-   earlier. One direct run of the failing ss half without KLU went past the
-   point where the KLU run had stopped, but it was not run to the end, so
-   the solver is suspected and not shown to be the cause. The benches keep
-   the setting with the fewest failures seen: the default trapezoidal method
-   and tolerances, a 0.2 ns maximum step, and pins driven by standard-cell
-   buffers instead of 200 ohm resistors, whose picosecond time constant made
-   the pin nodes stiff. Until this is solved the rows that these runs feed
-   are listed as open.
+Output register loses a 1 at ff (R14)
+   At ff 1.32 V 85 C, the pattern-0 half reads 8 of 264 bits wrong. Each
+   register makes its own inverted clock, so at the clock edge the master,
+   slave and hold gates conduct together for one inverter delay, and the
+   capture of a new 1 rests on a ratio between the master's forward
+   inverter and the output inverter. A register whose clock phases cannot
+   overlap is the fix, and it is not built yet.
 
-Writes of 1111 failing at ss
-   In the ss half that completed (pattern 0), every word of 1111 from word 47
-   on read back as 0000, while words of 0000 read back right and no wrong
-   wordline or precharge release was seen. The cause has not been found yet.
+Block split of the active power from device currents
+   We tried to split the active power by block by adding up, for each block,
+   the PSP channel current ``ids`` of every device with its drain or source
+   on a supply. At tt the periphery devices added up to about 102 uA against
+   84.3 uA through the header, and the bench's own consistency check stopped
+   the run. A lone inverter shows why: its pMOS ``ids`` averages 2.4 % above
+   the current of an ammeter in its source with 1 ps steps, and 18 % above
+   it with Gear and a 0.2 ns maximum step, because the sampled channel
+   current does not resolve the edges that the charge integration does. Only
+   a current that the solver conserves can be split this way, so the split
+   is not built and the power bench prints the total, the header share and
+   the rest.
+
+Stretch halves at 1.0 V and 50 MHz stop
+   At ss 1.0 V and a 20 ns period the pattern-1 half stops with "timestep
+   too small" at 924 ns with a 0.2 ns maximum step, again at the sense
+   enable. The stretch row has no figure until these runs complete.
 
 Departures from the plan
 ------------------------

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who saw only the
 requirements and the plan. Each finding below was worked out by hand for a
-concrete case. A second reading of the plan added findings S1 to S4. The
+concrete case. A second reading of the plan added findings S1 to S4, and a
+review of the first whole-macro netlists and their failing runs, rerun node
+by node, added R11 to R14. The
 table gives the failing case, its severity, the fix that is in the circuit
 and the run that covers it.
 
@@ -122,3 +124,42 @@ and the run that covers it.
      - Still open: a fixed-seed mismatch run of one read path at ss and sf
        is not built yet.
      - listed in ``signoff/pending``
+   * - R11
+     - On instance lines of about 100 nodes, ngspice renames a node that
+       shares its name with a parameter. ``Xarray`` and ``Xrowdec`` passed
+       ``VDD`` while the decks define ``vdd``, so every bit cell and every
+       row-decoder n-well sat on a floating net fed through forward-biased
+       junctions from VDDP, and stored 1s decayed at ss.
+     - fatal
+     - The always-on supply is the net ``VPWR`` in every netlist and bench,
+       and the sequencer netlist maps the kit's ``VDD`` pins onto it.
+       ``make nets`` expands the macro with ``listing e`` and fails on any
+       device node holding a brace.
+     - ``make nets`` in ``make check`` before sign-off; its tests run a
+       100-port deck with and without the fault; every whole-macro bench
+       rerun on the renamed netlist
+   * - R12
+     - Stiff stack nodes ring under the trapezoidal rule, and whole-macro
+       runs stop with "timestep too small" during the read phase.
+     - serious
+     - Gear integration with KLU for every run, set once in the sign-off
+       configuration, and a wire load on every bench output left open.
+     - every whole-macro run completes at the five corners at 100 MHz
+       (the 50 MHz stretch halves at 1.0 V still stop, see the design
+       notes)
+   * - R13
+     - The read enable and the end of the write pulse hang on one slow
+       falling edge of the delay chain, so a clock with a short low phase
+       opens the old row at the rising edge or ends the write pulse on it.
+     - serious
+     - Still open: a separate short rising-edge delay for the read enable
+       and a pulse end independent of the next edge.
+     - not run yet: access or pattern runs at ss with 45/55 and 55/45 duty
+   * - R14
+     - Each register makes its own inverted clock, so master, slave and hold
+       gates conduct together for an inverter delay at each edge, and the
+       capture of a 1 rests on a ratio between two inverters. At ff 1.32 V
+       85 C pattern 0 loses bits.
+     - fatal at ff
+     - Still open: a register whose clock phases cannot overlap.
+     - ``patterns`` at ff (listed in ``signoff/pending`` with its figure)

@@ -52,6 +52,10 @@ clamps hold every wordline low while the header is off.
 | READY | out | high while accesses are served |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
+In the netlists the VDD pin is the net `VPWR`. ngspice 45 renames a net
+that shares its name with a parameter on long instance lines, and every
+deck defines `vdd`, so no net is called that.
+
 An address selects row A[3:0] and word A[5:4]; bit b of word w sits in
 column 4b + w. A read and a write of the same word in one cycle return the
 old data, and the new data reads back from the next cycle on.
@@ -68,8 +72,9 @@ ports):
 
     make sim CORNER=tt_1v20_27c
 
-Build everything, run the unit tests and the whole sign-off (this is what CI
-runs):
+Build everything, run the unit tests, check that every device of the
+expanded macro sits on the net it was drawn to (`make nets`), and run the
+whole sign-off (this is what CI runs):
 
     make check
 
@@ -122,7 +127,9 @@ and Q and READY each drive a standard-cell input. The pin sources and the
 array presets are written by `benches/stimulus.tcl` from the cycle tables
 in `benches/cycles.tcl` (`make stimulus`), and `benches/check.tcl` turns the
 waveforms into figures. A run whose waveform is missing or cut short gives
-no figure.
+no figure. Every run uses Gear integration with the KLU solver and a
+maximum step of one hundredth of the clock period, and takes its operating
+point from a 2 ns transient; the design notes give the reasons.
 
 | Bench | Figures | What it runs |
 |---|---|---|
