@@ -87,8 +87,11 @@ Cells left half-written by a ``uic`` start
    Starting the transient with ``uic`` and ``.ic`` on the storage nodes left
    many cells with Q near 0.57 V for tens of nanoseconds in the whole macro,
    although a lone cell recovered. The benches now start from an operating
-   point, in which ngspice holds the ``.ic`` nodes. It takes 2 to 3 minutes
-   with dynamic gmin stepping.
+   point, in which ngspice holds the ``.ic`` nodes. Dynamic gmin stepping
+   took 144 s of it at tt, so the operating point now comes from a 2 ns
+   transient (``optran``), which takes 16 s and leaves VDDP at 1.08 V and
+   rising at time zero. It settles well before the first rising edge at one
+   period.
 
 Timestep too small during power-up
    With a 0.5 ns or 1 ns maximum step ngspice stopped at about 1.6 ns. A
@@ -123,11 +126,13 @@ Runs stopped by "timestep too small" at the sense-enable edge
    a sharp edge can leave it with unstable pivots and a wrong solution from
    which Newton does not recover. The trapezoidal rule made it worse by
    ringing the stack nodes. The benches now run Gear with KLU and a maximum
-   step of one hundredth of the period (0.1 ns at 100 MHz). Sparse costs 1.5
-   times KLU and the smaller step about 1.2 times, measured on the same half.
-   Attempts that did not help: ``reltol`` of 2e-3, ``rshunt``, and a larger
-   maximum step (0.4 ns at 50 MHz stopped the stretch halves at 103 and
-   132 ns).
+   step of one hundredth of the period (0.1 ns at 100 MHz), and all ten
+   pattern halves run through. Sparse took about 1.5 times as long as KLU
+   and the smaller step 1.1 to 1.2 times. Earlier attempts that did not help
+   were a ``reltol`` of 2e-3, ``rshunt`` and a larger maximum step (0.4 ns
+   at 50 MHz stopped the stretch halves before 140 ns). A ``trtol`` of 1 with
+   the 0.2 ns step had not reached 360 ns of the tt half after 35 minutes,
+   slower than the smaller step, and was stopped.
 
 Cells half-written at ss (void)
    In the first ss pattern-0 half every 1111 word from word 47 on read back
@@ -137,13 +142,15 @@ Cells half-written at ss (void)
 Open failures
 -------------
 
-Output register loses a 1 at ff (R14)
-   At ff 1.32 V 85 C, the pattern-0 half reads 8 of 264 bits wrong. Each
-   register makes its own inverted clock, so at the clock edge the master,
-   slave and hold gates conduct together for one inverter delay, and the
-   capture of a new 1 rests on a ratio between the master's forward
-   inverter and the output inverter. A register whose clock phases cannot
-   overlap is the fix, and it is not built yet.
+Output register capture decided by the time step (R14)
+   At ff 1.32 V 85 C with a 0.2 ns maximum step, the pattern-0 half read 8
+   of 264 bits wrong, and with the 0.1 ns step of the benches it reads all
+   of them right. Each register makes its own inverted clock, so at the
+   clock edge the master, slave and hold gates conduct together for one
+   inverter delay, and the capture of a new 1 rests on a ratio between the
+   master's forward inverter and the output inverter. A result that the
+   integration error can flip has no margin, so a register whose clock
+   phases cannot overlap is still to be built.
 
 Block split of the active power from device currents
    We tried to split the active power by block by adding up, for each block,
@@ -158,10 +165,13 @@ Block split of the active power from device currents
    is not built and the power bench prints the total, the header share and
    the rest.
 
-Stretch halves at 1.0 V and 50 MHz stop
-   At ss 1.0 V and a 20 ns period the pattern-1 half stops with "timestep
-   too small" at 924 ns with a 0.2 ns maximum step, again at the sense
-   enable. The stretch row has no figure until these runs complete.
+Stretch half at 1.0 V and 50 MHz stops
+   At ss 1.0 V and a 20 ns period, with the same hundredth-of-a-period step
+   (0.2 ns), the pattern-0 half reads every bit right but the pattern-1 half
+   stops with "timestep too small" at 683 ns, 3.5 ns after a rising edge,
+   which is again at the sense enable. A 0.4 ns step stopped both halves
+   before 140 ns. The stretch row has no figure for that half until it runs
+   through.
 
 Departures from the plan
 ------------------------

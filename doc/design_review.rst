@@ -143,7 +143,8 @@ and the run that covers it.
        runs stop with "timestep too small" during the read phase.
      - serious
      - Gear integration with KLU for every run, set once in the sign-off
-       configuration, and a wire load on every bench output left open.
+       configuration, a maximum step of one hundredth of the clock period,
+       and a wire load on every bench output left open.
      - every whole-macro run completes at the five corners at 100 MHz
        (the 50 MHz stretch halves at 1.0 V still stop, see the design
        notes)
@@ -162,4 +163,5 @@ and the run that covers it.
        85 C pattern 0 loses bits.
      - fatal at ff
      - Still open: a register whose clock phases cannot overlap.
-     - ``patterns`` at ff (listed in ``signoff/pending`` with its figure)
+     - ``patterns`` at ff: 8 bits wrong in pattern 0 with a 0.2 ns maximum
+       step, none with the 0.1 ns step of the benches

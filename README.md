@@ -142,52 +142,68 @@ point from a 2 ns transient; the design notes give the reasons.
 
 ## Results
 
-All figures below come from `.ci/run` (`make check`) on a clean clone of
-commit 031c9f8, whose benches and circuits are those of this revision, and
-agree exactly with an earlier run on commit 4bac3d8. They are on schematics: every block is transistors with
+All figures below come from one `.ci/run` (`make check`) on a clean clone
+of commit f7e4212, which has the circuits, benches and settings of this
+revision. They are on schematics: every block is transistors with
 estimated wire loads, and no layout has been drawn or extracted yet, so the
 rows that name an extracted column are judged on the schematic column.
-Rows that are not met, or have no figure, are listed in `signoff/pending`
-with their reasons.
+That run ended with SIGNOFF FAIL for one reason only: `signoff/pending`
+still listed `patterns`, which every half now meets, and a pending row
+under which nothing fails is an error. The row has been removed since, and
+the whole run has not been repeated. Rows that are not met, or have no
+figure, are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
-| `function_tt` | 0 bit errors | pattern 0: 0 of 264; pattern 1: no figure, ngspice stops at 302 ns ("timestep too small") | tt 1.2 V 27 C | open |
-| `patterns` | 0 bit errors | 0 at tt, ff and fs in one half each; ss pattern 0: 40; ff pattern 0: 1; no figure for tt, ss and sf pattern 1 and sf and fs pattern 0 | all five | open |
-| `patterns_bits` | 256 or more | 264 in every run that completes | all five | open |
-| `patterns_clock` | 100 MHz or more | 100.0 MHz in every run that completes | all five | open |
-| `read_access` | 5 ns | 4.07 ns at 85 C; 0 C stops at 71 ns ("timestep too small") | ss 1.08 V | open |
-| `rbl_droop` | 100 mV | 33.6 mV, worst of 30 mismatch samples | ff 1.32 V 85 C | met |
-| `active_power` | 120 uW | 104.4 uW (1.04 pJ a cycle: 103.3 uW through the header, 1.1 uW for the array and always-on blocks) | tt 1.2 V 27 C | met |
-| `sleep_current` | 2 uA | 0.144 uA with CLK running | ff 1.32 V 85 C | met |
+| `function_tt` | 0 bit errors | 0 of 264 in each half | tt 1.2 V 27 C | met |
+| `patterns` | 0 bit errors | 0 of 264 in each of the ten halves | all five | met |
+| `patterns_bits` | 256 or more | 264 in every half | all five | met |
+| `patterns_clock` | 100 MHz or more | 100.0 MHz | all five | met |
+| `read_access` | 5 ns | 3.59 ns at 0 C, 3.92 ns at 85 C | ss 1.08 V | met on the schematic column |
+| `rbl_droop` | 100 mV | 33.5 mV, worst of 30 mismatch samples (31.5 mV the best) | ff 1.32 V 85 C | met on the schematic column |
+| `active_power` | 120 uW | 103.8 uW (1.04 pJ a cycle: 102.3 uW through the header, 1.4 uW for the array and always-on blocks) | tt 1.2 V 27 C | met |
+| `sleep_current` | 2 uA | 0.415 uA with CLK running | ff 1.32 V 85 C | met |
 | `sleep_retention` | 0 bits | 0 of 256 storage nodes changed | ff 1.32 V 85 C | met |
-| `wake_time` | 30 ns | 23.4 ns | ss 1.08 V 0 C | met |
+| `wake_time` | 30 ns | 23.3 ns | ss 1.08 V 0 C | met |
 | `sequencer_bench` | 0 failures | 0 | RTL, Icarus | met |
 | `sequencer_reset` | 0 unknowns | 0 | RTL, Icarus | met |
 | `model_access`, `flow_*` | | not built yet | | open |
-| `patterns_1v0` (stretch) | 0 bit errors | both runs stop with "timestep too small" | ss 1.0 V 50 MHz | printed |
+| `patterns_1v0` (stretch) | 0 bit errors | pattern 0: 0 of 264; pattern 1 stops at 683 ns ("timestep too small") | ss 1.0 V 50 MHz | printed |
 | `read_energy` (stretch) | 0.3 pJ | model not built yet | | printed |
 
 The sleep bench also gives VDDP below 0.1 mV before release, the 1111 read
 taken at E1 of entry intact at E2, and no write taken in the unserved cycle
-of wake, at ff and at ss.
+of wake, at ff and at ss (sleep current 0.193 uA at ss).
 
-In a direct ngspice run of the access cycles at ss 1.08 V 0 C (schematic,
-before the sense-enable driver was widened), the read path took about
-1.1 ns from REN to the column mux and the sense enable came 0.75 ns later.
+The per-block split of the active power that the R7 budget asks for is not
+printed. Adding up the channel currents of each block's devices missed the
+supply current by about 20 % at the time step of the benches, as the design
+notes explain, so only the header share and the rest are given.
 
 ## Simulation cost
 
 The macro has 3,866 MOS devices (2,288 in the array, 852 in the row
 decoders, 272 in the readout, 232 in the synthesised sequencer) and about
-13,300 circuit equations. A whole-macro run costs about 12 us of CPU per
-device and Newton iteration with eight runs side by side, at 80 to 100
-timepoints a cycle and about 5.5 iterations a timepoint, plus 2 to 3 minutes
-for the operating point. The 11-cycle access run at ss took 7 minutes, and a
-68-cycle pattern half 25 to 30 minutes. `.ci/run` on a clean clone (`make check` on eight
-cores, every bench at every corner) took 57 minutes of wall time and ended
-with SIGNOFF OPEN. Five pattern runs stopped early in it, so a run where
-every half completes will take longer.
+13,300 circuit equations. Every run uses Gear with KLU, a maximum step of
+one hundredth of the period and a 2 ns transient for its operating point
+(16 s at tt, against 144 s of gmin stepping). In the clean-clone run above,
+with eight runs side by side, each took:
+
+| Run | Wall time, one core each | Timepoints |
+|---|---|---|
+| pattern half, 100 MHz (ten runs) | 40.0 to 43.4 min | 138 to 159 a cycle |
+| pattern half, 50 MHz at 1.0 V | 44.5 min (pattern 0), 23.7 min to its stop (pattern 1) | 153 a cycle |
+| access, ss, 11 cycles | 6.3 and 6.4 min | 133 to 136 a cycle |
+| power, tt, 38 cycles | 24.6 min | 153 a cycle |
+| sleep, ss and ff, 26 cycles | 10.5 min each | 122 to 131 a cycle |
+| droop, column alone, 30 samples | 13 s or less each | |
+
+The runs add up to about 553 CPU-minutes. The sign-off took 89 minutes of
+wall time on eight cores and `.ci/run` about 91, because the first eight
+pattern halves fill the machine for 43 minutes and the last two halves and
+the stretch halves take as long again. The Sparse solver took about 1.5 times as
+long as KLU on one half, and the 0.1 ns maximum step 1.1 to 1.2 times the
+0.2 ns step that stopped runs.
 
 ## Files
 
@@ -195,7 +211,7 @@ every half completes will take longer.
 |---|---|
 | `spice/` | one block a file: `nlb_bitcell`, `nlb_column`, `nlb_array`, `nlb_dff`, `nlb_rowdec` (generated by `scripts/gen_rowdec.tcl`), `nlb_write`, `nlb_readout`, `nlb_power`, and the top `niplinebuffer` |
 | `rtl/`, `tb/` | sleep sequencer and its Icarus testbenches |
-| `scripts/` | synthesis of the sequencer to a SPICE netlist of kit cells (`make build` writes `build/seq/nlb_sleep_seq.sp`) |
+| `scripts/` | synthesis of the sequencer to a SPICE netlist of kit cells (`make build` writes `build/seq/nlb_sleep_seq.sp`), and the expanded-netlist check of `make nets` |
 | `benches/` | ngspice decks, cycle tables, stimulus writer and waveform checker |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review and design notes |
