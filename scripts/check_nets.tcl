@@ -7,6 +7,13 @@
 
 namespace eval ::check_nets {}
 
+proc ::check_nets::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # ngspice on one deck, in its own folder, returning the expanded listing
 proc ::check_nets::listing {deck {spiceinit {}}} {
     if {![file isfile $deck]} {
@@ -22,9 +29,7 @@ proc ::check_nets::listing {deck {spiceinit {}}} {
         # ngspice warns on stderr that it cuts long listing lines; kept apart,
         # so that the warning cannot split a device line of the listing
         set status [catch {exec -ignorestderr sh -c "cd '$run_dir' && ngspice -b deck.sp 2>errors.txt"} output]
-        set channel [open [file join $run_dir errors.txt] r]
-        set errors [read $channel]
-        close $channel
+        set errors [read_text [file join $run_dir errors.txt]]
     } finally {
         file delete -force $run_dir
     }
@@ -100,7 +105,7 @@ proc ::check_nets::macro_deck {path top blocks params} {
             error "check_nets: block not found: $block"
         }
         append text ".include [file normalize $block]\n"
-        set joined [regsub -all {\n\+} [::netlist_spice_read $block] { }]
+        set joined [regsub -all {\n\+} [read_text $block] { }]
         if {[regexp -nocase -line "^\\.subckt\\s+$top\\s+(.*)$" $joined -> found]} {
             set ports $found
         }
@@ -113,13 +118,6 @@ proc ::check_nets::macro_deck {path top blocks params} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
-}
-
-proc ::netlist_spice_read {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Command line: a deck, or --top NAME with its block files
