@@ -5,14 +5,9 @@
 # node whose name equals a .param into a new floating net called {name}. We
 # expand the whole macro with `listing e` and fail on any node holding a brace.
 
-namespace eval ::check_nets {}
+source [file join [file dirname [file normalize [info script]]] netlist_spice.tcl]
 
-proc ::check_nets::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+namespace eval ::check_nets {}
 
 # ngspice on one deck, in its own folder, returning the expanded listing
 proc ::check_nets::listing {deck {spiceinit {}}} {
@@ -29,7 +24,7 @@ proc ::check_nets::listing {deck {spiceinit {}}} {
         # ngspice warns on stderr that it cuts long listing lines; kept apart,
         # so that the warning cannot split a device line of the listing
         set status [catch {exec -ignorestderr sh -c "cd '$run_dir' && ngspice -b deck.sp 2>errors.txt"} output]
-        set errors [read_text [file join $run_dir errors.txt]]
+        set errors [::netlist_spice::read_text [file join $run_dir errors.txt]]
     } finally {
         file delete -force $run_dir
     }
@@ -105,7 +100,7 @@ proc ::check_nets::macro_deck {path top blocks params} {
             error "check_nets: block not found: $block"
         }
         append text ".include [file normalize $block]\n"
-        set joined [regsub -all {\n\+} [read_text $block] { }]
+        set joined [regsub -all {\n\+} [::netlist_spice::read_text $block] { }]
         if {[regexp -nocase -line "^\\.subckt\\s+$top\\s+(.*)$" $joined -> found]} {
             set ports $found
         }
