@@ -148,7 +148,7 @@ for {set i 0} {$i < 4} {incr i} {
     set a1 [net [bit_true ra 1 [expr {($i >> 1) & 1}]]]
     set a0 [net [bit_true ra 0 [expr {$i & 1}]]]
     nand read_low$i read_low${i}_b [list REN $a1 $a0] 0.6 0.3 "three in series, on the access path"
-    inv read_low$i read_low$i read_low${i}_b 0.5 1.0 "four row gates and wire"
+    inv read_low$i read_low$i read_low${i}_b 1.0 2.0 "four row gates and wire"
     emit "Cw_read_low$i read_low$i VSS 5f \$ wire load"
 }
 for {set j 0} {$j < 4} {incr j} {
@@ -161,8 +161,8 @@ blank
 
 emit "* read row decoders and wordline drivers"
 for {set r 0} {$r < 16} {incr r} {
-    nand rwl$r rwl${r}_b [list read_low[expr {$r % 4}] read_high[expr {$r / 4}]] 0.4 0.3 "one driver gate"
-    inv rwl$r RWL$r rwl${r}_b 0.5 1.0 "16 read gates and 8 fF, rise near 0.1 ns at ss"
+    nand rwl$r rwl${r}_b [list read_low[expr {$r % 4}] read_high[expr {$r / 4}]] 0.8 0.6 "one 6 um driver gate"
+    inv rwl$r RWL$r rwl${r}_b 2.0 4.0 "16 drawn columns, about 100 fF with the read gates"
 }
 blank
 
@@ -205,9 +205,9 @@ emit "* that row, which the pMOS alone would leave near its threshold."
 for {set r 0} {$r < 16} {incr r} {
     for {set w 0} {$w < 4} {incr w} {
         set k [expr {4 * $r + $w}]
-        pmos wwl${k}_p WWL$k write_row${r}_b word_pulse$w 0.6 "8 pass gates and 3 fF, rise near 0.1 ns at ss"
+        pmos wwl${k}_p WWL$k write_row${r}_b word_pulse$w 1.2 "4 drawn columns, about 25 fF with the pass gates"
         nmos wwl${k}_nr WWL$k write_row${r}_b VSS 0.3 "holds the unselected rows"
-        nmos wwl${k}_nw WWL$k word_pulse${w}_b VSS 0.3 "holds the idle words of the row"
+        nmos wwl${k}_nw WWL$k word_pulse${w}_b VSS 0.6 "ends the pulse and holds the idle words of the row"
     }
 }
 blank

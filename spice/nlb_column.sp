@@ -1,4 +1,6 @@
 * nlb_column: 16-cell column with precharge, SSD driver, sense inverter and write driver
+* Drawn in layout/nlb_column.tcl, and simulated from its extraction, which
+* carries the wiring capacitance.
 
 .subckt nlb_column RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
@@ -44,11 +46,5 @@ XMWE1 wbl  WSEL wn1 VSS sg13_lv_nmos w=0.8u l=0.13u   $ stack pulls WBL to groun
 XMWD1 wn1  wdb  VSS VSS sg13_lv_nmos w=0.8u l=0.13u   $ stack pulls WBL to ground through the pass gate load in 0.3 ns
 XMWE2 wblb WSEL wn2 VSS sg13_lv_nmos w=0.8u l=0.13u   $ mirror of the WBL stack
 XMWD2 wn2  WD   VSS VSS sg13_lv_nmos w=0.8u l=0.13u   $ mirror of the WBL stack
-
-* wire loads
-Cw_rbl  rbl  VSS 5f $ wire load
-Cw_wbl  wbl  VSS 5f $ wire load
-Cw_wblb wblb VSS 5f $ wire load
-Cw_sl   sl   VSS 5f $ wire load
 
 .ends nlb_column
