@@ -2,7 +2,17 @@
 
 * supplies
 Vpwr vpwr 0 {vdd}
-Rhdr vpwr VDDP 60 $ header on-resistance
+
+* header on, clamps off
+Vhdr  hdr_off_source  0 0
+Vclmp clamp_in_source 0 0
+Xdhdr  HDR_OFF  hdr_off_source  vpwr 0 sg13g2_buf_2
+Xdclmp CLAMP_IN clamp_in_source vpwr 0 sg13g2_buf_2
+Xpower HDR_OFF CLAMP_IN CLAMP
++ RWL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vpwr VDDP 0 nlb_power
 
 * stimulus
 * The group was selected in the previous cycle, so SL starts grounded and
@@ -34,6 +44,11 @@ Xref RWL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 Xldu sou_b SOU VDDP 0 sg13g2_inv_1
 Xlds sos_b SOS VDDP 0 sg13g2_inv_1
 
+* VDDP as after a long awake period
+* The header charges the decoupling slowly at ss, and the operating-point
+* transient ends before VDDP has settled there.
+.ic v(VDDP)={vdd}
+
 * every cell stores 1
 .ic v(xdut.xcell0.q)={vdd}  v(xdut.xcell0.qb)=0  v(xref.xcell0.q)={vdd}  v(xref.xcell0.qb)=0
 .ic v(xdut.xcell1.q)={vdd}  v(xdut.xcell1.qb)=0  v(xref.xcell1.q)={vdd}  v(xref.xcell1.qb)=0
@@ -54,7 +69,7 @@ Xlds sos_b SOS VDDP 0 sg13g2_inv_1
 
 .option method=gear reltol=1e-4
 .tran 5p 5.8n
-.save v(RWL0) v(xdut.rbl) v(xdut.sl) v(xref.rbl) v(SOU) v(SOS)
+.save v(RWL0) v(xdut.rbl) v(xdut.sl) v(xref.rbl) v(SOU) v(SOS) v(VDDP)
 
 .control
 run
@@ -82,10 +97,21 @@ if ref_before < 0 or ref_min < -0.1
   quit 1
 end
 
+let vddp_before = -1
+meas tran vddp_before find v(VDDP) at=1.3n
+let vddp_min = -1
+meas tran vddp_min min v(VDDP) from=1.3n to=5.8n
+if vddp_before < 0 or vddp_min < 0
+  echo "droop: no VDDP values"
+  quit 1
+end
+
 let unselected_mv = 1000*(rbl_before - rbl_min)
 let selected_fall_mv = 1000*(ref_before - ref_min)
+let vddp_drop_mv = 1000*(vddp_before - vddp_min)
 echo "unselected_mv = $&unselected_mv"
 echo "selected_fall_mv = $&selected_fall_mv"
+echo "vddp_drop_mv = $&vddp_drop_mv"
 quit 0
 .endc
 
