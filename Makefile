@@ -5,13 +5,15 @@ LIMITS := signoff/niplinebuffer.limits.toml
 CORNERS := $(shell sed -n '/^\[\[corner\]\]/,/^name/s/^name = "\(.*\)"/\1/p' $(LIMITS))
 CORNER ?= tt_1v20_27c
 export TMPDIR ?= /tmp
+export PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 
 SEQ_NETLIST := build/seq/nlb_sleep_seq.sp
 BLOCKS := $(addprefix spice/,nlb_bitcell.sp nlb_column.sp nlb_array.sp nlb_dff.sp nlb_rowdec.sp \
     nlb_write.sp nlb_readout.sp nlb_power.sp) $(SEQ_NETLIST) spice/niplinebuffer.sp
 STIMULUS := $(addprefix build/stim/,patterns.inc access.inc power.inc sleep.inc)
 
-.PHONY: all build sim check test nets signoff stimulus column model flow datasheet clean
+.PHONY: all build sim check test nets signoff stimulus crossings column model flow datasheet clean
 
 all: build
 
@@ -42,12 +44,40 @@ test:
 nets: $(SEQ_NETLIST)
 	tclsh scripts/check_nets.tcl --top niplinebuffer $(BLOCKS)
 
-# Everything from source, the unit tests, then the whole sign-off
-check: build test nets
-	signoff run $(CONFIG); status=$$?; \
-	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-column model flow datasheet:
+# Drawn read column: Magic layout, LVS and extraction, then the kit's DRC
+# Magic leaves with status 0 after a script error, so the GDS is checked.
+column:
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/nlb_column.tcl </dev/null >build/layout/magic.log 2>&1
+	test -s build/layout/nlb_column.gds
+	signoff extract signoff/column.toml nlb_column
+	signoff run signoff/column.toml --only drc
+
+# Picture of the column for the README
+doc/nlb_column.png: layout/plot_column.py build/layout/nlb_column.gds
+	$(PYTHON_EXE) layout/plot_column.py
+
+# Everything from source, the unit tests, then the whole sign-off of the
+# drawn column and of the macro
+check: build column test nets
+	signoff run signoff/column.toml; column=$$?; \
+	signoff run $(CONFIG); status=$$?; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	[ $$column -eq 0 ] && exit $$status; exit $$column
+
+# Each block's shortest bench once at the crossed corners, outside CI
+CROSSED := $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/crossings.toml)
+CROSS_BENCHES ?= register droop slice sleep
+crossings: build column
+	@for bench in $(CROSS_BENCHES); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$(echo $(CROSSED) | tr ' ' ,) --samples 0 \
+	        --out build/crossings/$$bench -j $${JOBS:-4} || status=1; \
+	done; exit $${status:-0}
+
+model flow datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:

@@ -1,5 +1,5 @@
 * niplinebuffer read access from CLK to Q, first reads after a group change
-.param period_ns=10
+.param period_ns=10 duty=0.5
 .include ../spice/nlb_array.sp
 .include ../spice/niplinebuffer.sp
 .include stim/access.inc
@@ -25,6 +25,7 @@ Cw_ready ready_load 0 2f $ wire load
 .control
 save v(clk) v(vpwr) v(q0) v(q1) v(q2) v(q3) v(xdut.vddp)
 run
+rusage all
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -105,7 +105,18 @@ proc check::patterns {waves} {
     set selects [select_errors $table $waves $edges]
     return [list bit_errors [expr {$wrong + $selects}] bits_checked $checked \
         read_bit_errors $wrong select_errors $selects \
-        clock_mhz [expr {1e-6 / [waves::period $edges]}]]
+        clock_mhz [format %.6g [expr {1e-6 / [waves::period [source_edges $waves]]}]]]
+}
+
+# Rising edges of the bench clock ahead of its pin buffer. The buffer's delay
+# drifts by some fs over a run, which moves the mean period of the pin edges
+# off the source's by a few parts in 1e7. The figure is rounded to six
+# digits, so that the rounding of the edge arithmetic cannot show 100 MHz
+# as 99.99999999999999.
+proc check::source_edges {waves} {
+    set times [waves::column $waves time]
+    set half [expr {[lindex [waves::column $waves vpwr] 0] / 2.0}]
+    return [waves::crossings $times [waves::column $waves clk_source] $half rise]
 }
 
 # CLK to the last Q bit crossing mid-supply, worst over every read whose
@@ -234,7 +245,7 @@ proc check::sleep {waves} {
     set lost 0
     for {set address 0} {$address < $cycles::words} {incr address} {
         for {set bit 0} {$bit < $cycles::bits} {incr bit} {
-            set node "xdut.xarray.xcol[cycles::column_of $address $bit].xcell[cycles::row_of $address].q"
+            set node "xdut.xarray.xcol[cycles::column_of $address $bit].xcell[cycles::row_of $address]_q"
             if {[bit $waves $node $end] != (([lindex $memory $address] >> $bit) & 1)} {
                 incr lost
             }

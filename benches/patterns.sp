@@ -1,5 +1,5 @@
 * niplinebuffer checkerboard and complement through both ports
-.param period_ns=10 pattern=0
+.param period_ns=10 duty=0.5 pattern=0
 .include ../spice/nlb_array.sp
 .include ../spice/niplinebuffer.sp
 .include stim/patterns.inc
@@ -26,13 +26,14 @@ Vpattern pattern_node 0 {pattern}
 .tran 100p {period_ns*69.25e-9} 0 {period_ns*0.01e-9}
 
 .control
-save v(clk) v(vpwr) v(pattern_node) v(q0) v(q1) v(q2) v(q3)
+save v(clk) v(clk_source) v(vpwr) v(pattern_node) v(q0) v(q1) v(q2) v(q3)
 save v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15) v(xdut.pchb0) v(xdut.pchb1) v(xdut.pchb2) v(xdut.pchb3)
 save v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15) v(xdut.wwl16) v(xdut.wwl17) v(xdut.wwl18) v(xdut.wwl19) v(xdut.wwl20) v(xdut.wwl21) v(xdut.wwl22) v(xdut.wwl23) v(xdut.wwl24) v(xdut.wwl25) v(xdut.wwl26) v(xdut.wwl27) v(xdut.wwl28) v(xdut.wwl29) v(xdut.wwl30) v(xdut.wwl31) v(xdut.wwl32) v(xdut.wwl33) v(xdut.wwl34) v(xdut.wwl35) v(xdut.wwl36) v(xdut.wwl37) v(xdut.wwl38) v(xdut.wwl39) v(xdut.wwl40) v(xdut.wwl41) v(xdut.wwl42) v(xdut.wwl43) v(xdut.wwl44) v(xdut.wwl45) v(xdut.wwl46) v(xdut.wwl47) v(xdut.wwl48) v(xdut.wwl49) v(xdut.wwl50) v(xdut.wwl51) v(xdut.wwl52) v(xdut.wwl53) v(xdut.wwl54) v(xdut.wwl55) v(xdut.wwl56) v(xdut.wwl57) v(xdut.wwl58) v(xdut.wwl59) v(xdut.wwl60) v(xdut.wwl61) v(xdut.wwl62) v(xdut.wwl63)
 run
+rusage all
 linearize
 set wr_singlescale
 set wr_vecnames
-wrdata patterns.txt v(clk) v(vpwr) v(pattern_node) v(q0) v(q1) v(q2) v(q3) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15) v(xdut.pchb0) v(xdut.pchb1) v(xdut.pchb2) v(xdut.pchb3) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15) v(xdut.wwl16) v(xdut.wwl17) v(xdut.wwl18) v(xdut.wwl19) v(xdut.wwl20) v(xdut.wwl21) v(xdut.wwl22) v(xdut.wwl23) v(xdut.wwl24) v(xdut.wwl25) v(xdut.wwl26) v(xdut.wwl27) v(xdut.wwl28) v(xdut.wwl29) v(xdut.wwl30) v(xdut.wwl31) v(xdut.wwl32) v(xdut.wwl33) v(xdut.wwl34) v(xdut.wwl35) v(xdut.wwl36) v(xdut.wwl37) v(xdut.wwl38) v(xdut.wwl39) v(xdut.wwl40) v(xdut.wwl41) v(xdut.wwl42) v(xdut.wwl43) v(xdut.wwl44) v(xdut.wwl45) v(xdut.wwl46) v(xdut.wwl47) v(xdut.wwl48) v(xdut.wwl49) v(xdut.wwl50) v(xdut.wwl51) v(xdut.wwl52) v(xdut.wwl53) v(xdut.wwl54) v(xdut.wwl55) v(xdut.wwl56) v(xdut.wwl57) v(xdut.wwl58) v(xdut.wwl59) v(xdut.wwl60) v(xdut.wwl61) v(xdut.wwl62) v(xdut.wwl63)
+wrdata patterns.txt v(clk) v(clk_source) v(vpwr) v(pattern_node) v(q0) v(q1) v(q2) v(q3) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15) v(xdut.pchb0) v(xdut.pchb1) v(xdut.pchb2) v(xdut.pchb3) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15) v(xdut.wwl16) v(xdut.wwl17) v(xdut.wwl18) v(xdut.wwl19) v(xdut.wwl20) v(xdut.wwl21) v(xdut.wwl22) v(xdut.wwl23) v(xdut.wwl24) v(xdut.wwl25) v(xdut.wwl26) v(xdut.wwl27) v(xdut.wwl28) v(xdut.wwl29) v(xdut.wwl30) v(xdut.wwl31) v(xdut.wwl32) v(xdut.wwl33) v(xdut.wwl34) v(xdut.wwl35) v(xdut.wwl36) v(xdut.wwl37) v(xdut.wwl38) v(xdut.wwl39) v(xdut.wwl40) v(xdut.wwl41) v(xdut.wwl42) v(xdut.wwl43) v(xdut.wwl44) v(xdut.wwl45) v(xdut.wwl46) v(xdut.wwl47) v(xdut.wwl48) v(xdut.wwl49) v(xdut.wwl50) v(xdut.wwl51) v(xdut.wwl52) v(xdut.wwl53) v(xdut.wwl54) v(xdut.wwl55) v(xdut.wwl56) v(xdut.wwl57) v(xdut.wwl58) v(xdut.wwl59) v(xdut.wwl60) v(xdut.wwl61) v(xdut.wwl62) v(xdut.wwl63)
 .endc
 .end

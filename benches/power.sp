@@ -1,5 +1,5 @@
 * niplinebuffer active power, random addresses and data on both ports
-.param period_ns=10
+.param period_ns=10 duty=0.5
 .include ../spice/nlb_array.sp
 .include ../spice/niplinebuffer.sp
 .include stim/power.inc
@@ -25,6 +25,7 @@ Cw_ready ready_load 0 2f $ wire load
 .control
 save v(clk) v(vpwr) v(q0) v(q1) v(q2) v(q3) i(vpwr) v(xdut.vddp) @n.xdut.xpower.xmhdr.nsg13_hv_pmos[ids]
 run
+rusage all
 linearize
 set wr_singlescale
 set wr_vecnames

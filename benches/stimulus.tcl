@@ -75,8 +75,8 @@ proc stimulus::pin_source {table pin bit node initial} {
 proc stimulus::sources {table} {
     variable edge
     set table [cycles::filled $table]
-    set text "* clock, first rising edge one period in\n"
-    append text "Vclk clk_source 0 pulse(0 {vdd} {period_ns*1e-9} $edge $edge {period_ns*0.5e-9-$edge} {period_ns*1e-9})\n"
+    set text "* clock, first rising edge one period in, high for duty of the period\n"
+    append text "Vclk clk_source 0 pulse(0 {vdd} {period_ns*1e-9} $edge $edge {period_ns*duty*1e-9-$edge} {period_ns*1e-9})\n"
     append text [driver clk CLK]
     set pins {re 1 RE ra 6 RA we 1 WE wa 6 WA d 4 D sleep 1 SLEEP rst_n 1 RST_N}
     foreach {pin width node} $pins {
@@ -98,6 +98,8 @@ proc stimulus::presets {memory} {
         append text ".ic v(xdut.xarray.xcol$column.wbl)={vdd} v(xdut.xarray.xcol$column.wblb)=0\n"
     }
     append text "\n* array contents before the first access\n"
+    append text "* The columns are simulated from their flat extraction, in which a cell's\n"
+    append text "* storage node q is the column net xcellN_q.\n"
     for {set address 0} {$address < $cycles::words} {incr address} {
         set word [lindex $memory $address]
         for {set bit 0} {$bit < $cycles::bits} {incr bit} {
@@ -111,7 +113,7 @@ proc stimulus::presets {memory} {
                 set q [expr {$one ? "{vdd}" : "0"}]
                 set qb [expr {$one ? "0" : "{vdd}"}]
             }
-            append text ".ic v($cell.q)=$q v($cell.qb)=$qb\n"
+            append text ".ic v(${cell}_q)=$q v(${cell}_qb)=$qb\n"
         }
     }
     return $text

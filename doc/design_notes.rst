@@ -46,6 +46,30 @@ Sense enable of the wrong polarity
    output registers captured on the falling edge of the read enable, after
    the wordline had closed, and Q stayed low. One delay stage was removed.
 
+Output register capture decided by the time step (R14)
+   At ff 1.32 V 85 C with a 0.2 ns maximum step, the pattern-0 half read 8
+   of 264 bits wrong, and with a 0.1 ns step it read all of them right.
+   Each register made its own inverted clock with one inverter, so at every
+   edge the master, slave and hold gates conducted together for 40 to 81 ps
+   (the register bench, five corners), and the capture of a new 1 rested on
+   a ratio between two inverters that the integration error could tip. The
+   register now takes data into both latches through clocked inverters and
+   makes three local clock phases. Every clocked stack pairs a device that
+   turns off early with one that turns on late, so the closing latch is off
+   28 to 55 ps before the other one opens. It costs 12 more devices and
+   about 15 % of clock-to-Q.
+
+Falling-edge gap of the new register only 18 ps at tt
+   In the first cut the slow phase c2 started to fall as soon as c1 passed
+   the nMOS threshold. A 0.5 um channel on the c2 nMOS gives 37 ps at tt
+   and 28 ps at ff.
+
+Register Q fall too slow at ss
+   With a 0.3 um nMOS in the output NOR, Q took 745 ps to fall into 15 fF
+   at ss, because the NOR's own drains add to the load. The nMOS is now
+   0.6 um (678 ps), and the QB pMOS 0.6 um, so QB is high within 0.4 ns of
+   a clear at ss.
+
 Sleep sequencer
 ---------------
 
@@ -59,6 +83,54 @@ Buffers inserted behind the header gate
    Running ``insbuf`` before ``opt_clean -purge`` in synthesis added 18
    buffers, one of them after the HEADER_OFF gate. The two steps were
    swapped.
+
+Layout
+------
+
+Far-cell read slow in the first drawn column
+   The first layout put every signal of the cell on metal1 in one row, with
+   a 4.9 um cell pitch. The read of the far cell (RWL15 to SO) took 0.96 to
+   0.98 ns at ss against 0.43 ns on the schematic, with 17.7 fF on the read
+   bitline. The bitline coupled to the SO and VDDP tracks of the periphery
+   and to the VPWR line 0.55 um away, and the q and qb tracks crossed it in
+   every cell. Supplies and wordlines moved to metal4 (2.65 um pitch), the
+   read stack went to the end of the cell row, the VPWR line moved 1.85 um
+   away from the bitline, and the periphery was placed so that the bitline
+   track is short and lies between static nets. The read now takes 0.665 ns
+   at ss with 11.5 fF on the bitline. Moving the bitline to metal5 did not
+   help (17.8 fF, more to the substrate).
+
+Read wordlines too slow on the drawn column
+   With every column running from its extraction, the access bench at ss
+   1.08 V read 16 of 32 bits wrong at 0 C and 14 at 85 C, every one a 1
+   read as 0. The drawn read wordline carries about 6.3 fF in each column
+   (2.9 fF of it to the mirrored neighbour), so 16 columns load the driver
+   with about 100 fF against the 8 fF estimate. RWL15 took 1.2 ns to rise,
+   and the sense enable came before the bitline had fallen. The wordline
+   driver went from 0.5/1.0 um to 2.0/4.0 um, its NAND from 0.4/0.3 um to
+   0.8/0.6 um and the predecode inverter from 0.5/1.0 um to 1.0/2.0 um.
+   The local write wordline, which now spans four drawn columns, got a
+   1.2 um pass pMOS and a 0.6 um pulse-end nMOS. The access bench then
+   gives 4.06 ns at 0 C and 4.40 ns at 85 C with every bit right.
+
+Schematic wire loads refused by LVS
+   The estimated loads ``Cw_*`` of the schematic column are ideal
+   capacitors, which LVS cannot match to anything drawn. They were removed,
+   because every column of the macro now runs from its extraction, which
+   carries the real wiring capacitance (11.5 to 16.2 fF on the column lines
+   against the 5 fF estimates).
+
+DRC faults between same-net stubs
+   Two metal2 stubs of wblb 0.15 um apart left a notch, and two bridged
+   stubs of one net on one track put two via1 cuts too close. The script
+   now fills the gap and leaves the second via out.
+
+Magic script faults
+   A Tcl procedure named ``port`` hid Magic's own command, a reused device
+   instance name edited the earlier device, and ``cellname list self``
+   returned the wrong cell, so the periphery was drawn into the bit cell.
+   The procedure was renamed, every device gets its own name, and the
+   script tracks the cell it edits itself.
 
 Benches and simulation
 ----------------------
@@ -134,6 +206,27 @@ Runs stopped by "timestep too small" at the sense-enable edge
    the 0.2 ns step had not reached 360 ns of the tt half after 35 minutes,
    slower than the smaller step, and was stopped.
 
+Droop figure set by the stand-in header
+   The droop bench fed VDDP through a 60 ohm resistor in place of the
+   header. Its minimum came when the reference column restored its bitline
+   and pulled VDDP down through the resistor, so 28 to 29 mV of the figure
+   at ff (extracted column, 30 samples) was the resistor. With the header
+   block and its 4.8 pF of decoupling, VDDP moves by 3 to 5 mV and the
+   unselected bitline droops 9.9 to 11.3 mV.
+
+Droop read as zero at ss
+   At the crossed corners ss 1.08 V 85 C and ss with best-case passives the
+   droop bench printed 0 mV. The header charges the decoupling slowly at
+   ss, and the 2 ns operating-point transient ended with VDDP 45 to 62 mV
+   low, so the bitline was still rising through the window and its minimum
+   was its first value. VDDP is now preset to the supply, as after a long
+   awake period, and the same corners give 6.1 and 6.6 mV.
+
+Bench pin shorted to its source by the case of a name
+   ngspice folds the case of node names, so a source node ``clamp_in``
+   was the pin ``CLAMP_IN`` and drove the header block with no buffer
+   between. Every bench source node is now named ``*_source``.
+
 Cells half-written at ss (void)
    In the first ss pattern-0 half every 1111 word from word 47 on read back
    as 0000. That run had the array on the floating net described above.
@@ -141,16 +234,6 @@ Cells half-written at ss (void)
 
 Open failures
 -------------
-
-Output register capture decided by the time step (R14)
-   At ff 1.32 V 85 C with a 0.2 ns maximum step, the pattern-0 half read 8
-   of 264 bits wrong, and with the 0.1 ns step of the benches it reads all
-   of them right. Each register makes its own inverted clock, so at the
-   clock edge the master, slave and hold gates conduct together for one
-   inverter delay, and the capture of a new 1 rests on a ratio between the
-   master's forward inverter and the output inverter. A result that the
-   integration error can flip has no margin, so a register whose clock
-   phases cannot overlap is still to be built.
 
 Block split of the active power from device currents
    We tried to split the active power by block by adding up, for each block,
@@ -196,3 +279,10 @@ Edge-triggered output register
    The output is a register clocked by the sense enable rather than a latch
    opened by it, so Q changes exactly once per read, at the sense-enable
    edge, and cannot follow a late bitline.
+
+Clocked-inverter registers
+   The plan budgets compact transmission-gate registers. They overlapped
+   their clock phases by up to 81 ps (R14), so every register now latches
+   through clocked inverters with three local clock phases. Each has 36
+   devices instead of 24, which adds 264 devices to the macro and about
+   7 % to the time of a whole-macro run.

@@ -121,9 +121,14 @@ and the run that covers it.
      - The self-timed read is never simulated under mismatch, so a weak cell
        at sf could trip after the sense enable.
      - serious
-     - Still open: a fixed-seed mismatch run of one read path at ss and sf
-       is not built yet.
-     - listed in ``signoff/pending``
+     - The sense-enable chain keeps its length. A slice of the macro (one
+       column group of four drawn columns with the row decoders, write
+       block, readout and header) is run with 30 fixed-seed mismatch
+       samples at ss and sf 1.08 V 0 C. The sense enable comes at least
+       596 ps after the last sense-inverter trip, and the write pulse ends
+       at least 1611 ps after the last cell flips.
+     - ``read_path_margin``, ``write_path_margin`` and ``read_path_errors``
+       of the ``slice`` bench
    * - R11
      - On instance lines of about 100 nodes, ngspice renames a node that
        shares its name with a parameter. ``Xarray`` and ``Xrowdec`` passed
@@ -153,15 +158,22 @@ and the run that covers it.
        falling edge of the delay chain, so a clock with a short low phase
        opens the old row at the rising edge or ends the write pulse on it.
      - serious
-     - Still open: a separate short rising-edge delay for the read enable
-       and a pulse end independent of the next edge.
-     - not run yet: access or pattern runs at ss with 45/55 and 55/45 duty
+     - None needed in the specified range. At ss 1.08 V 0 C with the clock
+       high for 55 % of the period, the slow edge is through the chain
+       1.85 ns before the next rising edge and the write pulse ends 1.31 ns
+       before it. The README states the accepted duty range.
+     - ``access`` at ss 1.08 V 0 C with 45 % and 55 % duty (``--at
+       duty=0.45,0.55``), both reading every bit right on the extracted
+       column (4.06 ns)
    * - R14
      - Each register makes its own inverted clock, so master, slave and hold
        gates conduct together for an inverter delay at each edge, and the
        capture of a 1 rests on a ratio between two inverters. At ff 1.32 V
        85 C pattern 0 loses bits.
      - fatal at ff
-     - Still open: a register whose clock phases cannot overlap.
-     - ``patterns`` at ff: 8 bits wrong in pattern 0 with a 0.2 ns maximum
-       step, none with the 0.1 ns step of the benches
+     - A register with clocked-inverter latches and three local clock
+       phases, in which every clocked stack pairs a device that turns off
+       early with one that turns on late, so the closing latch is off
+       before the other opens (28 to 55 ps of gap over the five corners).
+     - ``register_function`` and ``register_phase_gap`` at the five
+       corners; ``patterns`` at ff pattern 0

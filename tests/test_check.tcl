@@ -114,7 +114,7 @@ proc cycles_where {table condition} {
 proc pattern_columns {pattern {faults {}}} {
     set table [cycles::patterns]
     set reads [cycles::expected_reads $table [cycles::patterns_preset $pattern] $pattern]
-    set columns [dict create v(clk) clock v(vpwr) {constant 1.2} v(pattern_node) [list constant $pattern]]
+    set columns [dict create v(clk) clock v(clk_source) clock v(vpwr) {constant 1.2} v(pattern_node) [list constant $pattern]]
     for {set bit 0} {$bit < 4} {incr bit} {
         dict set columns v(q$bit) [list q_bit $reads {} $bit]
     }
@@ -143,6 +143,23 @@ test check-patterns-clean {both halves of a clean run} -body {
     }
     set result
 } -result {0 264 100.0 0 264 100.0}
+
+# 50 MHz clock, first rising edge at 10 ns
+proc slow_clock {now} {
+    return [expr {$now >= 10.0 && fmod($now - 10.0, 20.0) < 10.0 ? 1.2 : 0.0}]
+}
+
+test check-patterns-source-clock {the clock figure follows the bench source} -body {
+    set columns [pattern_columns 0]
+    dict set columns v(clk_source) slow_clock
+    format %.1f [dict get [check::patterns [waves::read [synthesize $scratch/patterns5.txt 692.5 $columns]]] clock_mhz]
+} -result 50.0
+
+test check-patterns-no-source-clock {a run without the source clock gives no figure} -body {
+    set columns [pattern_columns 0]
+    dict unset columns v(clk_source)
+    check::patterns [waves::read [synthesize $scratch/patterns6.txt 692.5 $columns]]
+} -returnCodes error -match glob -result *
 
 test check-patterns-wrong-half {data of the other half is all wrong} -body {
     set columns [pattern_columns 1]

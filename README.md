@@ -63,22 +63,31 @@ old data, and the new data reads back from the next cycle on.
 ## Getting started
 
 The tools come with the chip machine image: ngspice 45, Yosys, Icarus
-Verilog, and the project's sign-off command `signoff`, which this project
-needs and does not contain. Only a run whose last line reads `SIGNOFF PASS`
-is signed off.
+Verilog, Magic, Netgen, KLayout, and the project's sign-off command
+`signoff`, which this project needs and does not contain. Only a run whose
+last line reads `SIGNOFF PASS` is signed off.
 
 Run the whole macro at one corner (both checkerboard halves through both
 ports):
 
     make sim CORNER=tt_1v20_27c
 
-Build everything, run the unit tests, check that every device of the
-expanded macro sits on the net it was drawn to (`make nets`), and run the
-whole sign-off (this is what CI runs):
+Build everything, draw and check the read column, run the unit tests, check
+that every device of the expanded macro sits on the net it was drawn to
+(`make nets`), and run the whole sign-off of the column and of the macro
+(this is what CI runs):
 
     make check
 
-`make sim` with an unknown corner stops and lists the valid ones.
+`make sim` with an unknown corner stops and lists the valid ones. Other
+targets:
+
+| Target | What it does |
+|---|---|
+| `make column` | draws `nlb_column` with Magic (`layout/nlb_column.tcl`), extracts it with LVS, and runs the kit's DRC |
+| `make crossings` | runs the short benches once at the crossed corners of `benches/crossings.toml`, outside CI; the results are in the document Crossed corners |
+| `make test` | unit tests of the scripts and of the waveform checker |
+| `make stimulus` | rewrites the committed pin sources in `benches/stim/` |
 
 ## How it works
 
@@ -102,6 +111,21 @@ so only that word's bitlines move and only when its data changes. The local
 write wordline of the word is a pulse that starts at the falling edge and
 ends before the next rising edge at every corner, so new data can never
 reach the last word.
+
+The read enable and the end of the write pulse both come from the falling
+edge of the delay chain, so the clock's low phase must outlast the chain.
+The macro accepts a clock that is high for 45 % to 55 % of the period at
+100 MHz. At ss 1.08 V 0 C the access bench reads every bit right with the
+clock high for 45 % and for 55 % of the period (4.06 ns access in both,
+extracted column). With 55 % on the schematic column, the chain had fallen
+1.85 ns before the next rising edge and the write pulse had ended 1.31 ns
+before it.
+
+Every register of the periphery latches through clocked inverters and makes
+three local clock phases, in which each clocked stack pairs a device that
+turns off early with one that turns on late. The closing latch is off 28 to
+55 ps before the other opens at every corner, so no capture rests on a
+ratio between two inverters.
 
 The sleep sequencer is synthesised to sg13g2 standard cells on VDD. Its
 clock is held high by one OR gate in both stable states, so a running CLK
@@ -129,16 +153,52 @@ in `benches/cycles.tcl` (`make stimulus`), and `benches/check.tcl` turns the
 waveforms into figures. A run whose waveform is missing or cut short gives
 no figure. Every run uses Gear integration with the KLU solver and a
 maximum step of one hundredth of the clock period, and takes its operating
-point from a 2 ns transient; the design notes give the reasons.
+point from a 2 ns transient; the design notes give the reasons. The
+parameter `duty` (0.5 by default) sets the share of the period for which
+CLK is high.
+
+Every column of the macro, and every column that a bench instantiates, is
+simulated from the extraction of the drawn column, so a storage node is
+named as in that flat netlist (`xdut.xarray.xcol0.xcell15_q`). The benches
+of the whole macro therefore do not run with `--schematic`.
 
 | Bench | Figures | What it runs |
 |---|---|---|
 | `patterns` | `bit_errors`, `bits_checked`, `clock_mhz` | whole macro, 68 cycles: `pattern` 0 presets the complement of the physical checkerboard and writes the checkerboard to words 0 to 63 while reading word i-1 in the same cycles, `pattern` 1 the reverse, then words of 0011 and 0101; a wordline or precharge release other than the addressed one counts as an error too |
 | `access` | `t_clk_q_ns` | whole macro: reads of row 15 walking the four groups with every Q bit changing, a write toggling every bit in the same cycles, then a read and write of one word in one cycle (must return the old word) and its read-back |
-| `droop` | `unselected_mv` | one column with its drivers and loads, first read after deselection, every cell of the read row storing 1 |
+| `droop` | `unselected_mv` | one column with its drivers and loads and the header block, first read after deselection, every cell of the read row storing 1 |
+| `register` | `errors`, `gap_ps`, `clk_q_ps`, `setup_ps`, `hold_ps` | one register with its clock and data buffers and its loads: captures with 0.3 ns of setup, D moved 0.2 ns after the edge, clears at each clock level, and the gap between the clock phases at both edges |
+| `slice` | `read_margin_ps`, `write_margin_ps`, `errors` | one column group (four drawn columns) with the row decoders, write block, readout and header: a write flipping a whole word and a row-15 read of 1111 after a group change, for the mismatch rows |
+| `column` | `t_read_ns` | the drawn column alone (in its own configuration): far-cell read from RWL15 to SO |
 | `power` | `active_uw` | whole macro, 32 cycles of random addresses and data on both ports after four warm-up cycles |
 | `sleep` | `i_sleep_ua`, `bits_lost`, `t_wake_ns` | whole macro: a 1111 read at E1 checked at E2, sleep with CLK running, current over the last 100 ns before release, wake with the read presented every cycle and a write held in the unserved cycle, every storage node compared |
 | `sequencer` | `failures`, `reset_unknowns` | self-checking testbench and reset test of the RTL in Icarus |
+
+## Layout
+
+The read column `nlb_column` is drawn by `layout/nlb_column.tcl`, a Magic
+script that places the kit's device generators and draws every wire
+itself. One bit cell is drawn once and placed 16 times, odd cells mirrored
+so that neighbours share the n-well strip, under the column periphery
+(precharge, sourceline driver, sense inverter and write driver). Supplies
+and wordlines run across the cell on metal4, so columns abut, and the
+column lines run on metal3.
+
+![nlb_column](doc/nlb_column.png)
+
+| Item | Value |
+|---|---|
+| Bit cell | 22.0 x 2.65 um |
+| Column | 22.0 x 55.5 um, 1,220 um2, 143 devices |
+| Array of 16 columns | about 352 x 55.5 um |
+| DRC (kit KLayout deck) | clean |
+| LVS (Magic and Netgen) | match |
+| Extracted wiring | 408 fF in all; read bitline 11.5 fF, sourceline 16.2 fF, write bitlines 14.4 and 15.4 fF, each wordline 6.3 to 7.2 fF |
+
+`signoff/column.toml` signs the column off on its own (kind analog: DRC,
+LVS, extraction and the `column` bench at tt, ss and ff), and every column
+of the macro runs from the same extraction. The picture is written by
+`layout/plot_column.py` (`make doc/nlb_column.png`).
 
 ## Results
 
