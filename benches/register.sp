@@ -15,6 +15,11 @@ Xpower HDR_OFF CLAMP_IN CLAMP
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vpwr VDDP 0 nlb_power
 
+* VDDP as after a long awake period
+* The header charges the decoupling slowly at ss, and the operating-point
+* transient ends before VDDP has settled there.
+.ic v(VDDP)={vdd}
+
 * one register with its drivers and loads
 * The clock buffer drives one register, which gives about the edge of the
 * sense enable into four.
@@ -134,18 +139,18 @@ let t_ck_on = -1
 let t_c1_off = -1
 let t_c2_on = -1
 let t_c3_on = -1
-meas tran t_ck_on when v(xmain.ck)=$&voff rise=2
-meas tran t_c1_off when v(xmain.xdut.c1)=$&von fall=2
-meas tran t_c2_on when v(xmain.xdut.c2)=$&von rise=2
-meas tran t_c3_on when v(xmain.xdut.c3)=$&voff fall=2
+meas tran t_ck_on when v(xmain.ck)=$&voff rise=1 td=7.5n
+meas tran t_c1_off when v(xmain.xdut.c1)=$&von fall=1 td=7.5n
+meas tran t_c2_on when v(xmain.xdut.c2)=$&von rise=1 td=7.5n
+meas tran t_c3_on when v(xmain.xdut.c3)=$&voff fall=1 td=7.5n
 let t_ck_off = -1
 let t_c1_on = -1
 let t_c2_off = -1
 let t_c3_off = -1
-meas tran t_ck_off when v(xmain.ck)=$&von fall=2
-meas tran t_c1_on when v(xmain.xdut.c1)=$&voff rise=2
-meas tran t_c2_off when v(xmain.xdut.c2)=$&voff fall=2
-meas tran t_c3_off when v(xmain.xdut.c3)=$&von rise=2
+meas tran t_ck_off when v(xmain.ck)=$&von fall=1 td=10.5n
+meas tran t_c1_on when v(xmain.xdut.c1)=$&voff rise=1 td=10.5n
+meas tran t_c2_off when v(xmain.xdut.c2)=$&voff fall=1 td=10.5n
+meas tran t_c3_off when v(xmain.xdut.c3)=$&von rise=1 td=10.5n
 if t_ck_on < 0 or t_c1_off < 0 or t_c2_on < 0 or t_c3_on < 0 or t_ck_off < 0 or t_c1_on < 0 or t_c2_off < 0 or t_c3_off < 0
   echo "register: no clock phase edge"
   quit 1

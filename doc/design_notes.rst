@@ -222,6 +222,16 @@ Droop read as zero at ss
    was its first value. VDDP is now preset to the supply, as after a long
    awake period, and the same corners give 6.1 and 6.6 mV.
 
+Register phase gap of -5.9 ns at ss
+   Once the register bench ran on the header block, the clean-clone run
+   printed a phase gap of -5912 ps at ss 1.08 V 0 C. VDDP was still
+   charging after the operating-point transient, so the local clock nodes
+   crossed their thresholds once more during power-up, and the bench, which
+   counted crossings from the start, timed the wrong ones. VDDP is now
+   preset to the supply, and each phase edge is taken as the first
+   crossing after 7.5 ns (rising clock edge at 8 ns) or 10.5 ns (falling
+   edge at 11 ns). The gap is then 31.8 to 58.0 ps over the five corners.
+
 Bench pin shorted to its source by the case of a name
    ngspice folds the case of node names, so a source node ``clamp_in``
    was the pin ``CLAMP_IN`` and drove the header block with no buffer
@@ -234,6 +244,34 @@ Cells half-written at ss (void)
 
 Open failures
 -------------
+
+Slow pattern-0 half stops at 277.8 ns
+   With every column extracted, the new registers and the larger wordline
+   drivers, the ss 1.08 V 0 C pattern-0 half stops with "timestep too
+   small" at 277.8 ns, naming the bench clock buffer's inner node. The
+   other nine halves at 100 MHz read all 264 bits right. At that instant
+   the write wordline of word 37 has just risen and its four cells flip,
+   while the read wordline of row 8 closes. A rerun stops at the same
+   step with the same iteration count, and so does a run with the Sparse
+   solver in place of KLU (1.45 times slower), so the solver's pivoting is
+   not the cause. With a 0.05 ns maximum step the half runs past 285 ns,
+   but at 1.6 times the CPU time per simulated ns, which CI cannot carry
+   for twelve halves. The cell-flip node set at that step is still to be
+   examined.
+
+Active power over the limit on the drawn column
+   The clean-clone run of 95d60bf gave 196.8 uW at tt against the 120 uW
+   limit (1.97 pJ a cycle, 193.9 uW through the header), where the last
+   schematic run gave 103.8 uW. Runs of 14 cycles at tt with one block
+   put back at a time give 198.7 uW as built, 143.3 uW with schematic
+   columns, 172.1 uW with the old registers and 192.7 uW with the old
+   wordline drivers. The drawn column's wiring (write bitlines 14 to
+   15 fF, sourceline 16 fF, read bitline 11.5 fF and 6 to 7 fF on each
+   wordline, against 5 fF estimates) therefore costs about 55 uW, the
+   three clock phases of the 22 registers about 27 uW, and the drivers
+   about 6 uW. The current never falls below 0.7 uA in the window, so
+   there is no static path. The column has to be drawn tighter and the
+   register clock load cut before the row can be met again.
 
 Block split of the active power from device currents
    We tried to split the active power by block by adding up, for each block,
@@ -284,5 +322,4 @@ Clocked-inverter registers
    The plan budgets compact transmission-gate registers. They overlapped
    their clock phases by up to 81 ps (R14), so every register now latches
    through clocked inverters with three local clock phases. Each has 36
-   devices instead of 24, which adds 264 devices to the macro and about
-   7 % to the time of a whole-macro run.
+   devices instead of 24, which adds 264 devices (7 %) to the macro.

@@ -200,79 +200,102 @@ LVS, extraction and the `column` bench at tt, ss and ff), and every column
 of the macro runs from the same extraction. The picture is written by
 `layout/plot_column.py` (`make doc/nlb_column.png`).
 
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that the sign-off applies to a copy
+of the project, and each must make a passing check fail there.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `register_qb_from_slave` | the register's QB inverter takes the slave node instead of Q, so QB follows Q | `register_function` at the five corners (macro configuration) |
+| `column_label_mirror` | the wordline ports of the mirrored bit cells are labelled from the wrong cell edge, so the odd wordlines land on the supply tracks of the cell below | LVS of the drawn column (column configuration) |
+
 ## Results
 
-All figures below come from one `.ci/run` (`make check`) on a clean clone
-of commit f7e4212, which has the circuits, benches and settings of this
-revision. They are on schematics: every block is transistors with
-estimated wire loads, and no layout has been drawn or extracted yet, so the
-rows that name an extracted column are judged on the schematic column.
-That run ended with SIGNOFF FAIL for one reason only: `signoff/pending`
-still listed `patterns`, which every half now meets, and a pending row
-under which nothing fails is an error. The row has been removed since, and
-the whole run has not been repeated. Rows that are not met, or have no
-figure, are listed in `signoff/pending` with their reasons.
+The figures below come from one `.ci/run` (`make check`) on a clean clone
+of commit 95d60bf, unless a row says otherwise. Every column of the macro
+ran from the extraction of the drawn column, and every other block is a
+schematic with estimated wire loads. That run ended with SIGNOFF FAIL, for
+three reasons. The ss pattern-0 half stopped with "timestep too small" at
+277.8 ns (the design notes give what was tried), and the register bench
+printed a phase gap of -5912 ps at ss because it timed the clock phases
+while VDDP was still charging, and the active power came out at 196.8 uW.
+The register bench has been mended since
+(VDDP preset, each edge timed in its own window) and gives 31.8 to 58.0 ps
+over the five corners in a direct run. The three pattern rows and
+`active_power` are listed in `signoff/pending`, and both are open failures
+in the design notes. The whole run has not been
+repeated on the final commit.
 
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
 | `function_tt` | 0 bit errors | 0 of 264 in each half | tt 1.2 V 27 C | met |
-| `patterns` | 0 bit errors | 0 of 264 in each of the ten halves | all five | met |
-| `patterns_bits` | 256 or more | 264 in every half | all five | met |
-| `patterns_clock` | 100 MHz or more | 100.0 MHz | all five | met |
-| `read_access` | 5 ns | 3.59 ns at 0 C, 3.92 ns at 85 C | ss 1.08 V | met on the schematic column |
-| `rbl_droop` | 100 mV | 33.5 mV, worst of 30 mismatch samples (31.5 mV the best) | ff 1.32 V 85 C | met on the schematic column |
-| `active_power` | 120 uW | 103.8 uW (1.04 pJ a cycle: 102.3 uW through the header, 1.4 uW for the array and always-on blocks) | tt 1.2 V 27 C | met |
-| `sleep_current` | 2 uA | 0.415 uA with CLK running | ff 1.32 V 85 C | met |
+| `patterns` | 0 bit errors | 0 of 264 in nine halves; ss pattern 0 stops at 277.8 ns | all five | open |
+| `patterns_bits` | 256 or more | 264 in nine halves | all five | open (ss pattern 0) |
+| `patterns_clock` | 100 MHz or more | 100 MHz in nine halves | all five | open (ss pattern 0) |
+| `read_access` | 5 ns | 4.06 ns at 0 C, 4.40 ns at 85 C | ss 1.08 V | met, extracted column |
+| `rbl_droop` | 100 mV | 11.3 mV, worst of 30 mismatch samples (9.9 mV the best) | ff 1.32 V 85 C | met, extracted column |
+| `active_power` | 120 uW | 196.8 uW (1.97 pJ a cycle, 193.9 uW through the header); the design notes split the rise | tt 1.2 V 27 C | missed, extracted column |
+| `sleep_current` | 2 uA | 0.60 uA with CLK running | ff 1.32 V 85 C | met |
 | `sleep_retention` | 0 bits | 0 of 256 storage nodes changed | ff 1.32 V 85 C | met |
-| `wake_time` | 30 ns | 23.3 ns | ss 1.08 V 0 C | met |
+| `wake_time` | 30 ns | 23.7 ns | ss 1.08 V 0 C | met |
+| `register_function` | 0 errors | 0 at every corner | all five | met |
+| `register_phase_gap` | 0 ps or more | 31.8 to 83.6 ps at four corners, -5912 ps at ss (bench fault, since mended: 58.0 ps in a direct run) | all five | missed in that run |
+| `read_path_margin` | 0 ps or more | 596 ps, worst of 30 samples at ss (sample 6) and 30 at sf | ss, sf 1.08 V 0 C | met, extracted columns |
+| `write_path_margin` | 0 ps or more | 1611 ps, worst of 60 samples (sf, sample 29) | ss, sf 1.08 V 0 C | met, extracted columns |
+| `read_path_errors` | 0 bits | 0 in all 60 samples | ss, sf 1.08 V 0 C | met |
 | `sequencer_bench` | 0 failures | 0 | RTL, Icarus | met |
 | `sequencer_reset` | 0 unknowns | 0 | RTL, Icarus | met |
+| `column_read` (column configuration) | 0.7 ns | 0.376 ns tt, 0.666 ns ss, 0.261 ns ff | drawn column alone | met, SIGNOFF PASS |
 | `model_access`, `flow_*` | | not built yet | | open |
-| `patterns_1v0` (stretch) | 0 bit errors | pattern 0: 0 of 264; pattern 1 stops at 683 ns ("timestep too small") | ss 1.0 V 50 MHz | printed |
+| `patterns_1v0` (stretch) | 0 bit errors | pattern 0 stops at 872 ns; pattern 1 reads 137 bits wrong and opens 130 wrong lines | ss 1.0 V 50 MHz | printed, missed |
 | `read_energy` (stretch) | 0.3 pJ | model not built yet | | printed |
 
-The sleep bench also gives VDDP below 0.1 mV before release, the 1111 read
-taken at E1 of entry intact at E2, and no write taken in the unserved cycle
-of wake, at ff and at ss (sleep current 0.193 uA at ss).
-
-The per-block split of the active power that the R7 budget asks for is not
-printed. Adding up the channel currents of each block's devices missed the
-supply current by about 20 % at the time step of the benches, as the design
-notes explain, so only the header share and the rest are given.
+Both planted faults were caught in that run: the column fault by LVS in the column configuration, and the register fault by `register_function`.
 
 ## Simulation cost
 
-The macro has 3,866 MOS devices (2,288 in the array, 852 in the row
-decoders, 272 in the readout, 232 in the synthesised sequencer) and about
-13,300 circuit equations. Every run uses Gear with KLU, a maximum step of
-one hundredth of the period and a 2 ns transient for its operating point
-(16 s at tt, against 144 s of gmin stepping). In the clean-clone run above,
-with eight runs side by side, each took:
+The macro has 4,130 MOS devices (2,288 in the array, 852 in the row
+decoders, 272 in the readout, 792 in the 22 registers, 232 in the
+synthesised sequencer, counted with some overlap of blocks) and every
+column carries 883 extracted capacitors. Every run uses Gear with KLU, a
+maximum step of one hundredth of the period and a 2 ns transient for its
+operating point. The figures below come from the clean-clone run of
+95d60bf (ngspice `rusage all` in each log), with eight runs side by side;
+for 39 of its first 50 minutes three more runs of the pattern deck shared
+the machine (eleven runs on eight cores), so the first wave of pattern
+halves and the wall time below are longer than a clean run's.
 
-| Run | Wall time, one core each | Timepoints |
-|---|---|---|
-| pattern half, 100 MHz (ten runs) | 40.0 to 43.4 min | 138 to 159 a cycle |
-| pattern half, 50 MHz at 1.0 V | 44.5 min (pattern 0), 23.7 min to its stop (pattern 1) | 153 a cycle |
-| access, ss, 11 cycles | 6.3 and 6.4 min | 133 to 136 a cycle |
-| power, tt, 38 cycles | 24.6 min | 153 a cycle |
-| sleep, ss and ff, 26 cycles | 10.5 min each | 122 to 131 a cycle |
-| droop, column alone, 30 samples | 13 s or less each | |
+| Run | Wall time, one core each | Timepoints a cycle | Newton iterations a timepoint |
+|---|---|---|---|
+| pattern half, 100 MHz (nine complete) | 46.9 to 53.6 min | 150 to 176 | 4.3 to 4.5 |
+| pattern half, ss pattern 0 (stopped at 277.8 ns) | 18.2 min | | |
+| access, ss, 11 cycles | 7.9 and 8.4 min | 142 to 144 | 4.2 to 4.3 |
+| power, tt, 38 cycles | 28.0 min | | |
+| sleep, ss and ff, 26 cycles | 11.5 and 11.7 min | 129 to 139 | 3.2 to 3.3 |
+| slice, 60 mismatch samples | 57 min in all, about 1 min each | | |
+| register, five corners | 5.8 min in all | | |
+| droop, 30 samples | 10 min in all | | |
 
-The runs add up to about 553 CPU-minutes. The sign-off took 89 minutes of
-wall time on eight cores and `.ci/run` about 91, because the first eight
-pattern halves fill the machine for 43 minutes and the last two halves and
-the stretch halves take as long again. The Sparse solver took about 1.5 times as
-long as KLU on one half, and the 0.1 ns maximum step 1.1 to 1.2 times the
-0.2 ns step that stopped runs.
+The runs add up to about 690 CPU-minutes of wall time on their cores
+(620 CPU-minutes of user time). `.ci/run` took 105 minutes on eight cores,
+against 120 for CI and the 90 that the macro's budget allows, because the
+first wave of eight pattern halves holds the machine for about 50 minutes
+and the stretch halves at 50 MHz, which start after it, take as long again.
+Run alone beside six or seven others, a half took 40 to 44 minutes on the
+extracted column with the new registers, against 40 to 43 minutes on the
+schematic before. The 0.1 ns maximum step stays, because the
+0.2 ns step stopped runs and a 0.05 ns step costs 1.6 times as much.
 
 ## Files
 
 | Folder | Content |
 |---|---|
 | `spice/` | one block a file: `nlb_bitcell`, `nlb_column`, `nlb_array`, `nlb_dff`, `nlb_rowdec` (generated by `scripts/gen_rowdec.tcl`), `nlb_write`, `nlb_readout`, `nlb_power`, and the top `niplinebuffer` |
+| `layout/` | the Magic script of the drawn column and the script of its picture |
 | `rtl/`, `tb/` | sleep sequencer and its Icarus testbenches |
 | `scripts/` | synthesis of the sequencer to a SPICE netlist of kit cells (`make build` writes `build/seq/nlb_sleep_seq.sp`), and the expanded-netlist check of `make nets` |
-| `benches/` | ngspice decks, cycle tables, stimulus writer and waveform checker |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
-| `tests/` | unit tests of the scripts (`make test`) |
+| `benches/` | ngspice decks, cycle tables, stimulus writer, waveform checker and the crossed corners |
+| `signoff/` | sign-off configurations of the macro and of the drawn column, the locked limits and the pending list |
+| `doc/` | design review, design notes, crossed corners and the column picture |
+| `tests/` | unit tests of the scripts (`make test`), their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
