@@ -14,11 +14,16 @@ namespace eval check {
     variable setup 0.1e-9
 }
 
-# Rising CLK edges at mid-supply, one for each cycle of the table and one more
-proc check::edges {table waves} {
+# Rising crossings of a waveform at mid-supply
+proc check::rising {waves name} {
     set times [waves::column $waves time]
     set half [expr {[lindex [waves::column $waves vpwr] 0] / 2.0}]
-    set edges [waves::crossings $times [waves::column $waves clk] $half rise]
+    return [waves::crossings $times [waves::column $waves $name] $half rise]
+}
+
+# Rising CLK edges at mid-supply, one for each cycle of the table and one more
+proc check::edges {table waves} {
+    set edges [rising $waves clk]
     if {[llength $edges] < [llength $table] + 1} {
         error "[llength $edges] clock edges for [llength $table] cycles"
     }
@@ -97,6 +102,11 @@ proc check::select_errors {table waves edges} {
     return $errors
 }
 
+# The clock figure is taken on the bench clock ahead of its pin buffer, whose
+# delay drifts by some fs over a run and moves the mean period of the pin
+# edges off the source's by a few parts in 1e7. It is rounded to six digits,
+# so that the rounding of the edge arithmetic cannot show 100 MHz as
+# 99.99999999999999.
 proc check::patterns {waves} {
     set table [cycles::patterns]
     set edges [edges $table $waves]
@@ -105,18 +115,7 @@ proc check::patterns {waves} {
     set selects [select_errors $table $waves $edges]
     return [list bit_errors [expr {$wrong + $selects}] bits_checked $checked \
         read_bit_errors $wrong select_errors $selects \
-        clock_mhz [format %.6g [expr {1e-6 / [waves::period [source_edges $waves]]}]]]
-}
-
-# Rising edges of the bench clock ahead of its pin buffer. The buffer's delay
-# drifts by some fs over a run, which moves the mean period of the pin edges
-# off the source's by a few parts in 1e7. The figure is rounded to six
-# digits, so that the rounding of the edge arithmetic cannot show 100 MHz
-# as 99.99999999999999.
-proc check::source_edges {waves} {
-    set times [waves::column $waves time]
-    set half [expr {[lindex [waves::column $waves vpwr] 0] / 2.0}]
-    return [waves::crossings $times [waves::column $waves clk_source] $half rise]
+        clock_mhz [format %.6g [expr {1e-6 / [waves::period [rising $waves clk_source]]}]]]
 }
 
 # CLK to the last Q bit crossing mid-supply, worst over every read whose
