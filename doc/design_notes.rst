@@ -256,8 +256,10 @@ Slow pattern-0 half stops at 277.8 ns
    solver in place of KLU (1.45 times slower), so the solver's pivoting is
    not the cause. With a 0.05 ns maximum step the half runs past 285 ns,
    but at 1.6 times the CPU time per simulated ns, which CI cannot carry
-   for twelve halves. The cell-flip node set at that step is still to be
-   examined.
+   for twelve halves. Putting back any one old block (schematic columns,
+   the old registers or the old wordline drivers) lets the half run past
+   300 ns with the 0.1 ns step, so no single block is at fault. The
+   cell-flip node set at that step is still to be examined.
 
 Active power over the limit on the drawn column
    The clean-clone run of 95d60bf gave 196.8 uW at tt against the 120 uW

@@ -217,15 +217,13 @@ of commit 95d60bf, unless a row says otherwise. Every column of the macro
 ran from the extraction of the drawn column, and every other block is a
 schematic with estimated wire loads. That run ended with SIGNOFF FAIL, for
 three reasons. The ss pattern-0 half stopped with "timestep too small" at
-277.8 ns (the design notes give what was tried), and the register bench
-printed a phase gap of -5912 ps at ss because it timed the clock phases
-while VDDP was still charging, and the active power came out at 196.8 uW.
-The register bench has been mended since
-(VDDP preset, each edge timed in its own window) and gives 31.8 to 58.0 ps
-over the five corners in a direct run. The three pattern rows and
-`active_power` are listed in `signoff/pending`, and both are open failures
-in the design notes. The whole run has not been
-repeated on the final commit.
+277.8 ns. The active power came out at 196.8 uW. The register bench printed
+a phase gap of -5912 ps at ss, because it timed the clock phases while VDDP
+was still charging. The register bench has been mended since (VDDP preset,
+each edge timed in its own window) and gives 31.8 to 58.0 ps over the five
+corners in direct runs. The three pattern rows and `active_power` are
+listed in `signoff/pending`, and the design notes give what was tried for
+each. The whole run has not been repeated on the final commit.
 
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
