@@ -5,10 +5,10 @@
 Vpwr vpwr 0 {vdd}
 
 * header on, clamps off
-Vhdr  hdr_in   0 0
-Vclmp clamp_in 0 0
-Xdhdr  HDR_OFF  hdr_in   vpwr 0 sg13g2_buf_2
-Xdclmp CLAMP_IN clamp_in vpwr 0 sg13g2_buf_2
+Vhdr  hdr_off_source  0 0
+Vclmp clamp_in_source 0 0
+Xdhdr  HDR_OFF  hdr_off_source  vpwr 0 sg13g2_buf_2
+Xdclmp CLAMP_IN clamp_in_source vpwr 0 sg13g2_buf_2
 Xpower HDR_OFF CLAMP_IN CLAMP
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
