@@ -178,22 +178,36 @@ of the whole macro therefore do not run with `--schematic`.
 
 The read column `nlb_column` is drawn by `layout/nlb_column.tcl`, a Magic
 script that places the kit's device generators and draws every wire
-itself. One bit cell is drawn once and placed 16 times, odd cells mirrored
-so that neighbours share the n-well strip, under the column periphery
-(precharge, sourceline driver, sense inverter and write driver). Supplies
-and wordlines run across the cell on metal4, so columns abut, and the
-column lines run on metal3.
+itself. One bit cell is drawn once and placed 16 times, odd cells mirrored,
+over the column periphery (precharge, sourceline driver, sense inverter and
+write driver). The cell has two device rows on a 0.55 um pin grid: the
+latch pull-downs and pass gates share their diffusion pins in the lower
+row, and the pull-ups and read stack sit in the upper row. The storage
+nodes run on metal1 between the rows. The wordlines and the VSS and VPWR
+rails run across the cell on metal4, the rails on the cell edges where
+mirrored neighbours share them with the taps. The column lines run on
+metal3 and the supply straps on metal5, so no bitline runs beside a
+supply.
+
+The periphery sits under the array at the cell pitch, on the same pin grid,
+in four device rows. The precharge device, the sense inverter and the
+sourceline driver take the upper pMOS and nMOS rows, and the write driver
+the lower pair. Each pair has a channel of metal1 tracks between its rows,
+reached through metal2 stubs. Every column line runs straight down to a pin
+of its net, so the read bitline ends on the precharge drain right under the
+array. PCHB, SLSEL, WD, WSEL, VDDP and VSS run across the full column
+width, so abutting columns join them.
 
 ![nlb_column](doc/nlb_column.png)
 
 | Item | Value |
 |---|---|
-| Bit cell | 22.0 x 2.65 um |
-| Column | 22.0 x 55.5 um, 1,220 um2, 143 devices |
-| Array of 16 columns | about 352 x 55.5 um |
+| Bit cell | 7.3 x 3.2 um |
+| Column | 7.3 x 66.4 um (periphery 15.0 um tall), 485 um2, 143 devices |
+| Array of 16 columns | about 117 x 66.4 um at the cell pitch |
 | DRC (kit KLayout deck) | clean |
 | LVS (Magic and Netgen) | match |
-| Extracted wiring | 408 fF in all; read bitline 11.5 fF, sourceline 16.2 fF, write bitlines 14.4 and 15.4 fF, each wordline 6.3 to 7.2 fF |
+| Extracted wiring | 186 fF in all; read bitline 10.9 fF, sourceline 14.8 fF, write bitlines 13.3 and 15.1 fF, each read wordline 1.5 fF and write wordline 3.0 fF |
 
 `signoff/column.toml` signs the column off on its own (kind analog: DRC,
 LVS, extraction and the `column` bench at tt, ss and ff), and every column
@@ -208,7 +222,7 @@ of the project, and each must make a passing check fail there.
 | Fault | Slip | Caught by |
 |---|---|---|
 | `register_qb_from_slave` | the register's QB inverter takes the slave node instead of Q, so QB follows Q | `register_function` at the five corners (macro configuration) |
-| `column_label_mirror` | the wordline ports of the mirrored bit cells are labelled from the wrong cell edge, so the odd wordlines land on the supply tracks of the cell below | LVS of the drawn column (column configuration) |
+| `column_label_mirror` | the wordline ports of the mirrored bit cells are labelled from the wrong cell edge, so the odd wordlines land between the tracks of the cell below | LVS of the drawn column (column configuration) |
 
 ## Results
 
