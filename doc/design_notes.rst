@@ -275,6 +275,18 @@ Active power over the limit on the drawn column
    there is no static path. The column has to be drawn tighter and the
    register clock load cut before the row can be met again.
 
+Register clock energy
+   With D held, one register took 10.7 fC a cycle from VDDP at tt 1.2 V and
+   100 MHz, almost all of it in the three phase nodes, and CK saw 2.5 fF.
+   The phase inverters, the master stacks and the master loop are now at or
+   near minimum width, and only the slave stack and the output stage keep
+   wider devices for the 15 fF on Q. A register now takes 6.1 fC a cycle with
+   D held and 14.1 fC with D toggling every cycle (23.5 fC before), not
+   counting the 17.5 fC that its Q and QB loads take, and CK sees 1.1 fF.
+   The register bench gives 632 ps clock-to-Q at ss 1.08 V 0 C (683 ps
+   before). The lighter phase nodes switch sooner, so the phase gap is now
+   15.5 ps at ff and 32.9 ps at ss.
+
 Block split of the active power from device currents
    We tried to split the active power by block by adding up, for each block,
    the PSP channel current ``ids`` of every device with its drain or source

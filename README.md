@@ -123,8 +123,8 @@ before it.
 
 Every register of the periphery latches through clocked inverters and makes
 three local clock phases, in which each clocked stack pairs a device that
-turns off early with one that turns on late. The closing latch is off 28 to
-55 ps before the other opens at every corner, so no capture rests on a
+turns off early with one that turns on late. The closing latch is off 15 to
+33 ps before the other opens at every corner, so no capture rests on a
 ratio between two inverters.
 
 The sleep sequencer is synthesised to sg13g2 standard cells on VDD. Its
