@@ -148,26 +148,26 @@ xcol12 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13
 + PCHB0 SLSEL0 WD3 WSEL0 SO12 vpwr VDDP 0 nlb_column
 
 * read wordline loads
-* The twelve drawn columns left out carry 6.3 fF of wordline each in the
+* The twelve drawn columns left out carry 1.5 fF of wordline each in the
 * column's extraction. Their read-access gates are lumped into one device
 * per wordline with grounded terminals, which gives the full channel
 * capacitance and errs towards a slow wordline.
-Cw_rwl0 RWL0 0 76f $ wire load
-Cw_rwl1 RWL1 0 76f $ wire load
-Cw_rwl2 RWL2 0 76f $ wire load
-Cw_rwl3 RWL3 0 76f $ wire load
-Cw_rwl4 RWL4 0 76f $ wire load
-Cw_rwl5 RWL5 0 76f $ wire load
-Cw_rwl6 RWL6 0 76f $ wire load
-Cw_rwl7 RWL7 0 76f $ wire load
-Cw_rwl8 RWL8 0 76f $ wire load
-Cw_rwl9 RWL9 0 76f $ wire load
-Cw_rwl10 RWL10 0 76f $ wire load
-Cw_rwl11 RWL11 0 76f $ wire load
-Cw_rwl12 RWL12 0 76f $ wire load
-Cw_rwl13 RWL13 0 76f $ wire load
-Cw_rwl14 RWL14 0 76f $ wire load
-Cw_rwl15 RWL15 0 76f $ wire load
+Cw_rwl0 RWL0 0 18f $ wire load
+Cw_rwl1 RWL1 0 18f $ wire load
+Cw_rwl2 RWL2 0 18f $ wire load
+Cw_rwl3 RWL3 0 18f $ wire load
+Cw_rwl4 RWL4 0 18f $ wire load
+Cw_rwl5 RWL5 0 18f $ wire load
+Cw_rwl6 RWL6 0 18f $ wire load
+Cw_rwl7 RWL7 0 18f $ wire load
+Cw_rwl8 RWL8 0 18f $ wire load
+Cw_rwl9 RWL9 0 18f $ wire load
+Cw_rwl10 RWL10 0 18f $ wire load
+Cw_rwl11 RWL11 0 18f $ wire load
+Cw_rwl12 RWL12 0 18f $ wire load
+Cw_rwl13 RWL13 0 18f $ wire load
+Cw_rwl14 RWL14 0 18f $ wire load
+Cw_rwl15 RWL15 0 18f $ wire load
 XMrl0 0 RWL0 0 0 sg13_lv_nmos w=3.6u l=0.13u
 XMrl1 0 RWL1 0 0 sg13_lv_nmos w=3.6u l=0.13u
 XMrl2 0 RWL2 0 0 sg13_lv_nmos w=3.6u l=0.13u
@@ -187,56 +187,56 @@ XMrl15 0 RWL15 0 0 sg13_lv_nmos w=3.6u l=0.13u
 
 * local write wordline loads
 * Only the wordlines of words 1 to 3 get a wire load here, four drawn
-* columns at 7.2 fF each. Those of word 0 cross the four columns of the
+* columns at 3.0 fF each. Those of word 0 cross the four columns of the
 * slice, whose extraction carries the wire.
-Cw_wwl1 WWL1 0 29f $ wire load
-Cw_wwl2 WWL2 0 29f $ wire load
-Cw_wwl3 WWL3 0 29f $ wire load
-Cw_wwl5 WWL5 0 29f $ wire load
-Cw_wwl6 WWL6 0 29f $ wire load
-Cw_wwl7 WWL7 0 29f $ wire load
-Cw_wwl9 WWL9 0 29f $ wire load
-Cw_wwl10 WWL10 0 29f $ wire load
-Cw_wwl11 WWL11 0 29f $ wire load
-Cw_wwl13 WWL13 0 29f $ wire load
-Cw_wwl14 WWL14 0 29f $ wire load
-Cw_wwl15 WWL15 0 29f $ wire load
-Cw_wwl17 WWL17 0 29f $ wire load
-Cw_wwl18 WWL18 0 29f $ wire load
-Cw_wwl19 WWL19 0 29f $ wire load
-Cw_wwl21 WWL21 0 29f $ wire load
-Cw_wwl22 WWL22 0 29f $ wire load
-Cw_wwl23 WWL23 0 29f $ wire load
-Cw_wwl25 WWL25 0 29f $ wire load
-Cw_wwl26 WWL26 0 29f $ wire load
-Cw_wwl27 WWL27 0 29f $ wire load
-Cw_wwl29 WWL29 0 29f $ wire load
-Cw_wwl30 WWL30 0 29f $ wire load
-Cw_wwl31 WWL31 0 29f $ wire load
-Cw_wwl33 WWL33 0 29f $ wire load
-Cw_wwl34 WWL34 0 29f $ wire load
-Cw_wwl35 WWL35 0 29f $ wire load
-Cw_wwl37 WWL37 0 29f $ wire load
-Cw_wwl38 WWL38 0 29f $ wire load
-Cw_wwl39 WWL39 0 29f $ wire load
-Cw_wwl41 WWL41 0 29f $ wire load
-Cw_wwl42 WWL42 0 29f $ wire load
-Cw_wwl43 WWL43 0 29f $ wire load
-Cw_wwl45 WWL45 0 29f $ wire load
-Cw_wwl46 WWL46 0 29f $ wire load
-Cw_wwl47 WWL47 0 29f $ wire load
-Cw_wwl49 WWL49 0 29f $ wire load
-Cw_wwl50 WWL50 0 29f $ wire load
-Cw_wwl51 WWL51 0 29f $ wire load
-Cw_wwl53 WWL53 0 29f $ wire load
-Cw_wwl54 WWL54 0 29f $ wire load
-Cw_wwl55 WWL55 0 29f $ wire load
-Cw_wwl57 WWL57 0 29f $ wire load
-Cw_wwl58 WWL58 0 29f $ wire load
-Cw_wwl59 WWL59 0 29f $ wire load
-Cw_wwl61 WWL61 0 29f $ wire load
-Cw_wwl62 WWL62 0 29f $ wire load
-Cw_wwl63 WWL63 0 29f $ wire load
+Cw_wwl1 WWL1 0 12f $ wire load
+Cw_wwl2 WWL2 0 12f $ wire load
+Cw_wwl3 WWL3 0 12f $ wire load
+Cw_wwl5 WWL5 0 12f $ wire load
+Cw_wwl6 WWL6 0 12f $ wire load
+Cw_wwl7 WWL7 0 12f $ wire load
+Cw_wwl9 WWL9 0 12f $ wire load
+Cw_wwl10 WWL10 0 12f $ wire load
+Cw_wwl11 WWL11 0 12f $ wire load
+Cw_wwl13 WWL13 0 12f $ wire load
+Cw_wwl14 WWL14 0 12f $ wire load
+Cw_wwl15 WWL15 0 12f $ wire load
+Cw_wwl17 WWL17 0 12f $ wire load
+Cw_wwl18 WWL18 0 12f $ wire load
+Cw_wwl19 WWL19 0 12f $ wire load
+Cw_wwl21 WWL21 0 12f $ wire load
+Cw_wwl22 WWL22 0 12f $ wire load
+Cw_wwl23 WWL23 0 12f $ wire load
+Cw_wwl25 WWL25 0 12f $ wire load
+Cw_wwl26 WWL26 0 12f $ wire load
+Cw_wwl27 WWL27 0 12f $ wire load
+Cw_wwl29 WWL29 0 12f $ wire load
+Cw_wwl30 WWL30 0 12f $ wire load
+Cw_wwl31 WWL31 0 12f $ wire load
+Cw_wwl33 WWL33 0 12f $ wire load
+Cw_wwl34 WWL34 0 12f $ wire load
+Cw_wwl35 WWL35 0 12f $ wire load
+Cw_wwl37 WWL37 0 12f $ wire load
+Cw_wwl38 WWL38 0 12f $ wire load
+Cw_wwl39 WWL39 0 12f $ wire load
+Cw_wwl41 WWL41 0 12f $ wire load
+Cw_wwl42 WWL42 0 12f $ wire load
+Cw_wwl43 WWL43 0 12f $ wire load
+Cw_wwl45 WWL45 0 12f $ wire load
+Cw_wwl46 WWL46 0 12f $ wire load
+Cw_wwl47 WWL47 0 12f $ wire load
+Cw_wwl49 WWL49 0 12f $ wire load
+Cw_wwl50 WWL50 0 12f $ wire load
+Cw_wwl51 WWL51 0 12f $ wire load
+Cw_wwl53 WWL53 0 12f $ wire load
+Cw_wwl54 WWL54 0 12f $ wire load
+Cw_wwl55 WWL55 0 12f $ wire load
+Cw_wwl57 WWL57 0 12f $ wire load
+Cw_wwl58 WWL58 0 12f $ wire load
+Cw_wwl59 WWL59 0 12f $ wire load
+Cw_wwl61 WWL61 0 12f $ wire load
+Cw_wwl62 WWL62 0 12f $ wire load
+Cw_wwl63 WWL63 0 12f $ wire load
 
 * output loads, one standard-cell input each
 Xload0 q0_load Q0 bench_vdd 0 sg13g2_inv_1

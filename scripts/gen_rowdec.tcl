@@ -81,7 +81,7 @@ blank
 
 emit "* clock buffer"
 inv ckin clk_b CLK 0.4 0.8 "pin load only, drives the output stage"
-inv ckout CKB clk_b 1.5 3.0 "18 registers and 15 fF of wire in about 60 ps"
+inv ckout CKB clk_b 1.0 2.0 "18 registers at 1.1 fF and 15 fF of wire"
 emit "Cw_ckb CKB VSS 15f \$ wire load"
 blank
 
@@ -161,8 +161,8 @@ blank
 
 emit "* read row decoders and wordline drivers"
 for {set r 0} {$r < 16} {incr r} {
-    nand rwl$r rwl${r}_b [list read_low[expr {$r % 4}] read_high[expr {$r / 4}]] 0.8 0.6 "one 6 um driver gate"
-    inv rwl$r RWL$r rwl${r}_b 2.0 4.0 "16 drawn columns, about 100 fF with the read gates"
+    nand rwl$r rwl${r}_b [list read_low[expr {$r % 4}] read_high[expr {$r / 4}]] 0.4 0.3 "one 3 um driver gate"
+    inv rwl$r RWL$r rwl${r}_b 1.0 2.0 "16 drawn columns, about 35 fF with the read gates"
 }
 blank
 
@@ -192,7 +192,7 @@ for {set w 0} {$w < 4} {incr w} {
     set a5 [net [bit_true wa 5 [expr {($w >> 1) & 1}]]]
     set a4 [net [bit_true wa 4 [expr {$w & 1}]]]
     nand word_pulse$w word_pulse${w}_b [list pulse $a5 $a4] 1.2 0.6 "16 local pull-downs, a driver and 15 fF"
-    inv word_pulse$w word_pulse$w word_pulse${w}_b 1.0 2.0 "16 local sources, 15 fF and one wordline"
+    inv word_pulse$w word_pulse$w word_pulse${w}_b 0.8 1.6 "16 local sources, 15 fF and one wordline"
     emit "Cw_word_pulse$w word_pulse$w VSS 15f \$ wire load"
     emit "Cw_word_pulse${w}_b word_pulse${w}_b VSS 15f \$ wire load"
 }
@@ -205,9 +205,9 @@ emit "* that row, which the pMOS alone would leave near its threshold."
 for {set r 0} {$r < 16} {incr r} {
     for {set w 0} {$w < 4} {incr w} {
         set k [expr {4 * $r + $w}]
-        pmos wwl${k}_p WWL$k write_row${r}_b word_pulse$w 1.2 "4 drawn columns, about 25 fF with the pass gates"
+        pmos wwl${k}_p WWL$k write_row${r}_b word_pulse$w 0.8 "4 drawn columns, about 15 fF with the pass gates"
         nmos wwl${k}_nr WWL$k write_row${r}_b VSS 0.3 "holds the unselected rows"
-        nmos wwl${k}_nw WWL$k word_pulse${w}_b VSS 0.6 "ends the pulse and holds the idle words of the row"
+        nmos wwl${k}_nw WWL$k word_pulse${w}_b VSS 0.4 "ends the pulse and holds the idle words of the row"
     }
 }
 blank

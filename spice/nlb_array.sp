@@ -65,22 +65,22 @@ xcol15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13
 + WWL3 WWL7 WWL11 WWL15 WWL19 WWL23 WWL27 WWL31 WWL35 WWL39 WWL43 WWL47 WWL51 WWL55 WWL59 WWL63
 + PCHB3 SLSEL3 WD3 WSEL3 SO15 VPWR VDDP VSS nlb_column
 
-* read wordline wire loads
-Cw_rwl0 RWL0 VSS 8f $ wire load
-Cw_rwl1 RWL1 VSS 8f $ wire load
-Cw_rwl2 RWL2 VSS 8f $ wire load
-Cw_rwl3 RWL3 VSS 8f $ wire load
-Cw_rwl4 RWL4 VSS 8f $ wire load
-Cw_rwl5 RWL5 VSS 8f $ wire load
-Cw_rwl6 RWL6 VSS 8f $ wire load
-Cw_rwl7 RWL7 VSS 8f $ wire load
-Cw_rwl8 RWL8 VSS 8f $ wire load
-Cw_rwl9 RWL9 VSS 8f $ wire load
-Cw_rwl10 RWL10 VSS 8f $ wire load
-Cw_rwl11 RWL11 VSS 8f $ wire load
-Cw_rwl12 RWL12 VSS 8f $ wire load
-Cw_rwl13 RWL13 VSS 8f $ wire load
-Cw_rwl14 RWL14 VSS 8f $ wire load
-Cw_rwl15 RWL15 VSS 8f $ wire load
+* read wordline wire from the drivers to the array edge
+Cw_rwl0 RWL0 VSS 2f $ wire load
+Cw_rwl1 RWL1 VSS 2f $ wire load
+Cw_rwl2 RWL2 VSS 2f $ wire load
+Cw_rwl3 RWL3 VSS 2f $ wire load
+Cw_rwl4 RWL4 VSS 2f $ wire load
+Cw_rwl5 RWL5 VSS 2f $ wire load
+Cw_rwl6 RWL6 VSS 2f $ wire load
+Cw_rwl7 RWL7 VSS 2f $ wire load
+Cw_rwl8 RWL8 VSS 2f $ wire load
+Cw_rwl9 RWL9 VSS 2f $ wire load
+Cw_rwl10 RWL10 VSS 2f $ wire load
+Cw_rwl11 RWL11 VSS 2f $ wire load
+Cw_rwl12 RWL12 VSS 2f $ wire load
+Cw_rwl13 RWL13 VSS 2f $ wire load
+Cw_rwl14 RWL14 VSS 2f $ wire load
+Cw_rwl15 RWL15 VSS 2f $ wire load
 
 .ends nlb_array

@@ -90,10 +90,10 @@ XMd3n sd3 sd2 VSS VSS sg13_lv_nmos w=0.3u l=1.0u $ delay stage
 XMd3p sd3 sd2 VDDP VPWR sg13_lv_pmos w=0.3u l=1.0u $ delay stage
 XMd4n sd4 sd3 VSS VSS sg13_lv_nmos w=0.3u l=1.0u $ delay stage
 XMd4p sd4 sd3 VDDP VPWR sg13_lv_pmos w=0.3u l=1.0u $ delay stage
-XMd5n sae_b sd4 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMd5p sae_b sd4 VDDP VPWR sg13_lv_pmos w=0.8u l=0.13u
-XMd6n sae sae_b VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ sharp edge into four registers
-XMd6p sae sae_b VDDP VPWR sg13_lv_pmos w=2.0u l=0.13u
+XMd5n sae_b sd4 VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+XMd5p sae_b sd4 VDDP VPWR sg13_lv_pmos w=0.4u l=0.13u
+XMd6n sae sae_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ sharp edge into four registers at 1.1 fF each
+XMd6p sae sae_b VDDP VPWR sg13_lv_pmos w=1.0u l=0.13u
 
 * column mux, bit b takes SO(4b+w) of the selected group
 * NAND2 per column with the group select, then NAND4 per bit.
