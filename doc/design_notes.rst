@@ -70,6 +70,15 @@ Register Q fall too slow at ss
    0.6 um (678 ps), and the QB pMOS 0.6 um, so QB is high within 0.4 ns of
    a clear at ss.
 
+Address register lost its hold time with a lighter clock buffer
+   After the clock buffer was cut to 1.0/2.0 um for the lighter register
+   clock inputs, the access bench at ss with the clock high for 55 % of the
+   period read word 47 as word 63. The RA4 register took the next address,
+   which the bench launches 0.2 ns after the clock edge: the master's nMOS
+   path closes only when c1 falls, one inverter after CKB, and CKB now rose
+   in about 0.3 ns. The clock buffer is back at 1.5/3.0 um, where it now
+   drives a lighter load than before the register was resized.
+
 Sleep sequencer
 ---------------
 
@@ -111,7 +120,35 @@ Read wordlines too slow on the drawn column
    0.8/0.6 um and the predecode inverter from 0.5/1.0 um to 1.0/2.0 um.
    The local write wordline, which now spans four drawn columns, got a
    1.2 um pass pMOS and a 0.6 um pulse-end nMOS. The access bench then
-   gives 4.06 ns at 0 C and 4.40 ns at 85 C with every bit right.
+   gives 4.06 ns at 0 C and 4.40 ns at 85 C with every bit right. With the
+   compact column below, the read wordline load fell to about 35 fF and
+   the write wordline to about 15 fF, so the drivers came down again: the
+   read wordline driver to 1.0/2.0 um and its NAND to 0.4/0.3 um, the local
+   write pMOS to 0.8 um, the pulse-end nMOS to 0.4 um and the word-pulse
+   inverter to 0.8/1.6 um. The clock buffer (now 1.0/2.0 um) and the
+   sense-enable driver (now 0.5/1.0 um) came down with the lighter register
+   clock input. The access bench at ss then gives 3.77 ns at 0 C and
+   4.13 ns at 85 C with every bit right.
+
+Wordlines and storage nodes long in the one-row cell
+   The first drawn cell put its eight devices in one row 2.2 um apart, so
+   the column was 22 um wide and every horizontal net crossed 22 um in every
+   column: 6.3 fF on each read wordline, 7.2 fF on each write wordline and
+   up to 7.8 fF on a storage node, and sixteen columns hang on each read
+   wordline. The cell now has two device rows on a 0.55 um pin grid (7.3 x 3.2 um), with
+   the pull-downs and pass gates sharing diffusion pins in the lower row
+   and the supply straps on metal5. Each read wordline now carries 1.5 fF a
+   column and each write wordline 3.0 fF. With the old 22 um periphery left
+   under the narrow array, the bitlines had to jog down to it: the read
+   bitline grew to 13.0 fF and the far-cell read at ss took 0.698 ns
+   against the column's 0.7 ns budget. The periphery was then redrawn at
+   the cell pitch in four device rows, with the precharge device right
+   under the array, so every column line runs straight down. The read
+   bitline is now 10.9 fF, the sourceline 14.8 fF, the write bitlines 13.3
+   and 15.1 fF, and the far-cell read takes 0.620 ns at ss. In 14-cycle
+   runs of the power bench at tt (extracted column, otherwise the same
+   macro), the supply current fell from 164.6 uA with the one-row column to
+   151.4 uA with the new cell alone and 139.8 uA with the new periphery.
 
 Schematic wire loads refused by LVS
    The estimated loads ``Cw_*`` of the schematic column are ideal
@@ -245,35 +282,55 @@ Cells half-written at ss (void)
 Open failures
 -------------
 
-Slow pattern-0 half stops at 277.8 ns
-   With every column extracted, the new registers and the larger wordline
-   drivers, the ss 1.08 V 0 C pattern-0 half stops with "timestep too
-   small" at 277.8 ns, naming the bench clock buffer's inner node. The
-   other nine halves at 100 MHz read all 264 bits right. At that instant
-   the write wordline of word 37 has just risen and its four cells flip,
-   while the read wordline of row 8 closes. A rerun stops at the same
-   step with the same iteration count, and so does a run with the Sparse
-   solver in place of KLU (1.45 times slower), so the solver's pivoting is
-   not the cause. With a 0.05 ns maximum step the half runs past 285 ns,
-   but at 1.6 times the CPU time per simulated ns, which CI cannot carry
-   for twelve halves. Putting back any one old block (schematic columns,
-   the old registers or the old wordline drivers) lets the half run past
-   300 ns with the 0.1 ns step, so no single block is at fault. The
-   cell-flip node set at that step is still to be examined.
+Slow pattern-0 half stops with "timestep too small"
+   With every column extracted, the ss 1.08 V 0 C pattern-0 half stops with
+   "timestep too small", naming the bench clock buffer's inner node, while
+   the other halves at 100 MHz read all 264 bits right. On the one-row
+   column it stopped at 277.8 ns, just as the write wordline of word 37 fell
+   and its four cells finished flipping. A rerun stopped at the same step
+   with the same iteration count, and so did a run with the Sparse solver
+   in place of KLU (1.45 times slower), so pivoting is not the cause. The
+   step was cut to about 1e-22 s and Newton still failed, which points at a
+   device evaluation that gives no usable solution rather than at a fast
+   edge. With a 0.05 ns maximum step the half ran past 285 ns, at 1.6
+   times the CPU time, and with a 0.2 ns step it stopped later, at
+   543.6 ns. Putting back any one old block (schematic columns, the old
+   registers or the old wordline drivers) let the half run past 300 ns. On
+   the compact column the half stops at 200.5 ns, 0.5 ns after a rising
+   edge. Runs of the same deck that end at 202 ns, or at 220 ns with
+   ``gmin`` raised to 1e-10, pass that instant, because a different end
+   time changes the first steps and the whole step history after them.
+   So the stop depends on where the steps happen to fall, and not on one
+   state of the circuit. The half stays listed with its reason.
 
 Active power over the limit on the drawn column
    The clean-clone run of 95d60bf gave 196.8 uW at tt against the 120 uW
-   limit (1.97 pJ a cycle, 193.9 uW through the header), where the last
-   schematic run gave 103.8 uW. Runs of 14 cycles at tt with one block
-   put back at a time give 198.7 uW as built, 143.3 uW with schematic
-   columns, 172.1 uW with the old registers and 192.7 uW with the old
-   wordline drivers. The drawn column's wiring (write bitlines 14 to
-   15 fF, sourceline 16 fF, read bitline 11.5 fF and 6 to 7 fF on each
-   wordline, against 5 fF estimates) therefore costs about 55 uW, the
-   three clock phases of the 22 registers about 27 uW, and the drivers
-   about 6 uW. The current never falls below 0.7 uA in the window, so
-   there is no static path. The column has to be drawn tighter and the
-   register clock load cut before the row can be met again.
+   limit (1.97 pJ a cycle), where the last schematic run gave 103.8 uW.
+   Runs of 14 cycles at tt with one block put back at a time put about
+   55 uW on the wiring of the one-row column, 27 uW on the three clock
+   phases of the 22 registers and 6 uW on the larger wordline drivers.
+   Zero-volt sources in each block's VDDP and in every register then split
+   the 164.6 uA of a 14-cycle run: 46.7 uA in the registers (their outputs
+   included), 57.5 uA in the rest of the row decoder (16 uA on the read
+   wordlines, 13 uA on the word pulses, 9 uA on the clock buffer), 30.5 uA
+   in the columns, 22.4 uA in the rest of the readout and 3.8 uA in the
+   rest of the write block. Three attempts followed, each measured on the
+   same 14-cycle run:
+
+   #. the column drawn at a 7.3 um pitch (see Layout), 164.6 to 139.8 uA;
+   #. the register's clocked devices near minimum (see below), to
+      121.9 uA;
+   #. the wordline drivers, the clock buffer and the sense-enable driver
+      sized for the lighter loads, to 116.1 uA.
+
+   The full power bench then gave 140.2 uW (1.40 pJ a cycle). In that
+   split the registers take 29.9 uA, the 16 columns 24.5 uA, the rest of
+   the row decoder 38.5 uA and the rest of the readout 17.3 uA, so no
+   single block holds the 17 uA still to be cut. The clock buffer was
+   later put back to its old size for the input hold time (see Periphery),
+   which costs about 3 uA. Meeting the row needs structural changes, such
+   as fewer registers clocked every cycle or a lighter clock to them, and
+   these are not made yet.
 
 Register clock energy
    With D held, one register took 10.7 fC a cycle from VDDP at tt 1.2 V and

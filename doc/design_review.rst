@@ -166,7 +166,8 @@ and the run that covers it.
        before it. The README states the accepted duty range.
      - ``access`` at ss 1.08 V 0 C with 45 % and 55 % duty (``--at
        duty=0.45,0.55``), both reading every bit right on the extracted
-       column (4.06 ns)
+       column (3.74 and 3.75 ns with the compact column and the resized
+       registers)
    * - R14
      - Each register makes its own inverted clock, so master, slave and hold
        gates conduct together for an inverter delay at each edge, and the
@@ -176,6 +177,7 @@ and the run that covers it.
      - A register with clocked-inverter latches and three local clock
        phases, in which every clocked stack pairs a device that turns off
        early with one that turns on late, so the closing latch is off
-       before the other opens (28 to 55 ps of gap over the five corners).
+       before the other opens (15.5 to 32.9 ps of gap over the five
+       corners with the clocked devices near minimum).
      - ``register_function`` and ``register_phase_gap`` at the five
        corners; ``patterns`` at ff pattern 0

@@ -81,7 +81,7 @@ blank
 
 emit "* clock buffer"
 inv ckin clk_b CLK 0.4 0.8 "pin load only, drives the output stage"
-inv ckout CKB clk_b 1.0 2.0 "18 registers at 1.1 fF and 15 fF of wire"
+inv ckout CKB clk_b 1.5 3.0 "18 registers and 15 fF of wire, a sharp edge for the input hold time"
 emit "Cw_ckb CKB VSS 15f \$ wire load"
 blank
 
