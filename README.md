@@ -118,8 +118,8 @@ The macro accepts a clock that is high for 45 % to 55 % of the period at
 100 MHz. At ss 1.08 V 0 C the access bench reads every bit right with the
 clock high for 45 % and for 55 % of the period (3.74 and 3.75 ns access,
 extracted column, direct runs of the access bench on the final netlist).
-The address registers need the next address held until about 0.2 ns after
-the clock edge at the pins, which the benches give. With 55 % on the
+Every bench changes the inputs 0.2 ns after the clock edge, through a
+buffer, and no shorter input hold time has been checked. With 55 % on the
 schematic column, the chain had fallen
 1.85 ns before the next rising edge and the write pulse had ended 1.31 ns
 before it.
