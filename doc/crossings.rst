@@ -67,9 +67,12 @@ paths in a seventh of the time. Nothing here gates CI.
 Results
 -------
 
-All figures come from one ``make crossings`` run on the revision that added
-this document, with every column run from its extraction. The droop column
-was rerun after VDDP was preset in the droop bench (see the design notes).
+All figures come from one ``make crossings`` run on the compact column with
+the resized registers and wordline drivers, with every column run from its
+extraction. That tree still had the clock buffer at 1.0/2.0 um, which was
+put back to 1.5/3.0 um afterwards for the input hold time (see the design
+notes). The register and droop benches do not contain the clock buffer,
+and the slice and sleep benches were not rerun after the change.
 
 .. list-table::
    :header-rows: 1
@@ -82,74 +85,74 @@ was rerun after VDDP was preset in the droop bench (see the design notes).
      - Slice errors
      - Sleep current, bits lost, wake
    * - ss_1v32_0c
-     - 0, 43.0 ps
-     - 14.4 mV
-     - 638 ps
-     - 1567 ps
+     - 0, 22.0 ps
+     - 10.4 mV
+     - 646 ps
+     - 1736 ps
      - 0
-     - 0.076 uA, 0, 22.3 ns
+     - 0.091 uA, 0, 22.1 ns
    * - ss_1v08_85c
-     - 0, 91.6 ps
-     - 6.1 mV
-     - 1082 ps
-     - 2743 ps
+     - 0, 37.4 ps
+     - 6.2 mV
+     - 1070 ps
+     - 3056 ps
      - 0
-     - 0.357 uA, 0, 24.1 ns
+     - 0.338 uA, 0, 23.7 ns
    * - ff_1v08_85c
-     - 0, 38.4 ps
-     - 11.2 mV
-     - 1054 ps
-     - 2157 ps
+     - 0, 17.4 ps
+     - 7.9 mV
+     - 1003 ps
+     - 2328 ps
      - 0
-     - 0.528 uA, 0, 22.8 ns
+     - 0.492 uA, 0, 22.5 ns
    * - ff_1v08_0c
-     - 0, 30.4 ps
-     - 10.9 mV
-     - 760 ps
-     - 1571 ps
+     - 0, 13.0 ps
+     - 7.8 mV
+     - 732 ps
+     - 1734 ps
      - 0
-     - 0.089 uA, 0, 22.5 ns
+     - 0.084 uA, 0, 22.2 ns
    * - sf_1v32_85c
-     - 0, 43.7 ps
-     - 11.8 mV
-     - 922 ps
-     - 1897 ps
+     - 0, 16.8 ps
+     - 9.0 mV
+     - 887 ps
+     - 2058 ps
      - 0
-     - 0.064 uA, 0, 22.3 ns
+     - 0.041 uA, 0, 22.1 ns
    * - fs_1v08_0c
-     - 0, 75.7 ps
-     - 8.9 mV
-     - 771 ps
-     - 1848 ps
+     - 0, 13.1 ps
+     - 9.7 mV
+     - 769 ps
+     - 2048 ps
      - 0
-     - 0.234 uA, 0, 23.1 ns
+     - 0.322 uA, 0, 22.8 ns
    * - ss_1v08_0c_bcs
-     - 0, 83.9 ps
-     - 6.6 mV
-     - 700 ps
-     - 2066 ps
+     - 0, 32.8 ps
+     - 7.4 mV
+     - 702 ps
+     - 2362 ps
      - 0
-     - 0.327 uA, 0, 23.7 ns
+     - 0.319 uA, 0, 23.4 ns
    * - ff_1v32_85c_wcs
-     - 0, 31.9 ps
-     - 10.1 mV
-     - 885 ps
-     - 1821 ps
+     - 0, 15.6 ps
+     - 8.8 mV
+     - 872 ps
+     - 1935 ps
      - 0
-     - 0.606 uA, 0, 22.0 ns
+     - 0.588 uA, 0, 21.8 ns
 
-Nothing failed at the crossed corners. Every register captured right with
-its phases apart by 30 ps or more, the unselected bitline drooped 14.4 mV at
-most, the slice read 1111 right everywhere with the sense enable at least
-638 ps after the last sense-inverter trip (ss 1.32 V 0 C, where the sense
-chain is fastest against the cells), every write ended at least 1567 ps
-after the cell flipped, and no stored bit changed through sleep and wake.
-The worst sleep current is 0.61 uA and the longest wake 24.1 ns, both inside
-the specification's limits.
+Nothing failed at the crossed corners. Every register captured right, with
+its phases apart by 13.0 ps or more (ff 1.08 V 0 C and fs 1.08 V 0 C), the
+unselected bitline
+drooped 10.4 mV at most, the slice read 1111 right everywhere with the
+sense enable at least 646 ps after the last sense-inverter trip (ss 1.32 V
+0 C, where the sense chain is fastest against the cells), every write ended
+at least 1734 ps after the cell flipped, and no stored bit changed through
+sleep and wake. The worst sleep current is 0.59 uA and the longest wake
+23.7 ns, both inside the specification's limits.
 
-Two figures are worth a note. The droop bench at first printed 0 mV at
-ss 1.08 V 85 C and at ss with best-case passives, because VDDP was still
-charging through the window; the design notes give the fix, and the table
-holds the rerun. The sleep current at ss 0 C is lower at 1.32 V (0.076 uA)
-than at 1.08 V (0.33 uA at the locked corner), where leakage alone would
-make it higher. The cause has not been traced yet.
+The smallest phase gap, 13.0 ps, is below the 15.5 ps of the locked
+corners, so the crossed corners are where the register's margin is
+thinnest. The sleep current at ss 0 C is lower at 1.32 V (0.091 uA) than at
+1.08 V (0.319 uA with best-case passives), where leakage alone would make it
+higher. The cause has not been traced yet.
