@@ -67,12 +67,11 @@ paths in a seventh of the time. Nothing here gates CI.
 Results
 -------
 
-All figures come from one ``make crossings`` run on the compact column with
-the resized registers and wordline drivers, with every column run from its
-extraction. That tree still had the clock buffer at 1.0/2.0 um, which was
-put back to 1.5/3.0 um afterwards for the input hold time (see the design
-notes). The register and droop benches do not contain the clock buffer,
-and the slice and sleep benches were not rerun after the change.
+The register and droop figures come from a ``make crossings`` run on the
+compact column with the resized registers and wordline drivers, and the
+slice and sleep figures from a second run (``CROSS_BENCHES="slice sleep"``)
+on the final netlist, after the clock buffer went back to 1.5/3.0 um. Every
+column ran from its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -87,72 +86,77 @@ and the slice and sleep benches were not rerun after the change.
    * - ss_1v32_0c
      - 0, 22.0 ps
      - 10.4 mV
-     - 646 ps
-     - 1736 ps
+     - 634 ps
+     - 1732 ps
      - 0
-     - 0.091 uA, 0, 22.1 ns
+     - 0.092 uA, 0, 22.1 ns
    * - ss_1v08_85c
      - 0, 37.4 ps
      - 6.2 mV
-     - 1070 ps
-     - 3056 ps
+     - 1061 ps
+     - 3035 ps
      - 0
-     - 0.338 uA, 0, 23.7 ns
+     - 0.336 uA, 0, 23.7 ns
    * - ff_1v08_85c
      - 0, 17.4 ps
      - 7.9 mV
-     - 1003 ps
-     - 2328 ps
+     - 1002 ps
+     - 2317 ps
      - 0
-     - 0.492 uA, 0, 22.5 ns
+     - 0.494 uA, 0, 22.5 ns
    * - ff_1v08_0c
      - 0, 13.0 ps
      - 7.8 mV
-     - 732 ps
-     - 1734 ps
+     - 737 ps
+     - 1729 ps
      - 0
-     - 0.084 uA, 0, 22.2 ns
+     - 0.086 uA, 0, 22.2 ns
    * - sf_1v32_85c
      - 0, 16.8 ps
      - 9.0 mV
-     - 887 ps
-     - 2058 ps
+     - 888 ps
+     - 2053 ps
      - 0
-     - 0.041 uA, 0, 22.1 ns
+     - stopped at 26.6 ns
    * - fs_1v08_0c
      - 0, 13.1 ps
      - 9.7 mV
-     - 769 ps
-     - 2048 ps
+     - 768 ps
+     - 2053 ps
      - 0
-     - 0.322 uA, 0, 22.8 ns
+     - 0.323 uA, 0, 22.8 ns
    * - ss_1v08_0c_bcs
      - 0, 32.8 ps
      - 7.4 mV
-     - 702 ps
-     - 2362 ps
+     - 704 ps
+     - 2358 ps
      - 0
-     - 0.319 uA, 0, 23.4 ns
+     - 0.317 uA, 0, 23.4 ns
    * - ff_1v32_85c_wcs
      - 0, 15.6 ps
      - 8.8 mV
-     - 872 ps
-     - 1935 ps
+     - 871 ps
+     - 1927 ps
      - 0
-     - 0.588 uA, 0, 21.8 ns
+     - 0.589 uA, 0, 21.8 ns
 
-Nothing failed at the crossed corners. Every register captured right, with
-its phases apart by 13.0 ps or more (ff 1.08 V 0 C and fs 1.08 V 0 C), the
-unselected bitline
-drooped 10.4 mV at most, the slice read 1111 right everywhere with the
-sense enable at least 646 ps after the last sense-inverter trip (ss 1.32 V
-0 C, where the sense chain is fastest against the cells), every write ended
-at least 1734 ps after the cell flipped, and no stored bit changed through
-sleep and wake. The worst sleep current is 0.59 uA and the longest wake
-23.7 ns, both inside the specification's limits.
+No block failed a check at the crossed corners, but one run gave no figure.
+The sleep bench at sf 1.32 V 85 C stopped with "timestep too small" at
+26.6 ns, during the warm-up, naming the bench clock buffer's inner node.
+It is the same failure as the stopped pattern halves in the design notes,
+and it passed with the lighter clock buffer in the first run (0.041 uA,
+0 bits lost, 22.1 ns). Every register captured right, with its phases
+apart by 13.0 ps or more (ff 1.08 V 0 C and fs 1.08 V 0 C), the unselected
+bitline drooped 10.4 mV at most, the slice read 1111 right everywhere with
+the sense enable at least 634 ps after the last sense-inverter trip
+(ss 1.32 V 0 C, where the sense chain is fastest against the cells), every
+write ended at least 1729 ps after the cell flipped, and no stored bit
+changed through sleep and wake in the seven sleep runs that finished. The
+worst sleep current there is 0.59 uA and the longest wake 23.7 ns, both
+inside the specification's limits.
 
 The smallest phase gap, 13.0 ps, is below the 15.5 ps of the locked
 corners, so the crossed corners are where the register's margin is
-thinnest. The sleep current at ss 0 C is lower at 1.32 V (0.091 uA) than at
-1.08 V (0.319 uA with best-case passives), where leakage alone would make it
+thinnest. The sleep current at ss 0 C is lower at 1.32 V (0.092 uA) than at
+1.08 V (0.317 uA with best-case passives), where leakage alone would make it
 higher. The cause has not been traced yet.

@@ -282,7 +282,7 @@ Cells half-written at ss (void)
 Open failures
 -------------
 
-Slow pattern-0 half stops with "timestep too small"
+Whole-macro runs stop with "timestep too small"
    With every column extracted, the ss 1.08 V 0 C pattern-0 half stops with
    "timestep too small", naming the bench clock buffer's inner node, while
    the other halves at 100 MHz read all 264 bits right. On the one-row
@@ -301,7 +301,13 @@ Slow pattern-0 half stops with "timestep too small"
    ``gmin`` raised to 1e-10, pass that instant, because a different end
    time changes the first steps and the whole step history after them.
    So the stop depends on where the steps happen to fall, and not on one
-   state of the circuit. The half stays listed with its reason.
+   state of the circuit. With the clock buffer put back to 1.5/3.0 um the
+   ss pattern-0 half reads all 264 bits right, and the ff 1.32 V 85 C
+   pattern-0 half, which had passed with the lighter buffer, stops at
+   622.0 ns instead. The stretch pattern-0 half at 1.0 V stops at 411.9 ns.
+   The sleep bench at the crossed corner sf 1.32 V 85 C stops the same way
+   at 26.6 ns. The pattern rows stay listed with their reason until the
+   failing evaluation is found.
 
 Active power over the limit on the drawn column
    The clean-clone run of 95d60bf gave 196.8 uW at tt against the 120 uW
@@ -328,7 +334,8 @@ Active power over the limit on the drawn column
    the row decoder 38.5 uA and the rest of the readout 17.3 uA, so no
    single block holds the 17 uA still to be cut. The clock buffer was
    later put back to its old size for the input hold time (see Periphery),
-   which costs about 3 uA. Meeting the row needs structural changes, such
+   and the power bench on that final netlist gives 140.4 uW. Meeting the
+   row needs structural changes, such
    as fewer registers clocked every cycle or a lighter clock to them, and
    these are not made yet.
 
@@ -363,7 +370,10 @@ Stretch half at 1.0 V and 50 MHz stops
    stops with "timestep too small" at 683 ns, 3.5 ns after a rising edge,
    which is again at the sense enable. A 0.4 ns step stopped both halves
    before 140 ns. The stretch row has no figure for that half until it runs
-   through.
+   through. In the clean-clone run of e2d8d0d (compact column) the pattern-0
+   half stops at 411.9 ns, and the pattern-1 half runs through but reads
+   113 bits wrong and opens 130 wrong lines (243 bit errors in all). The
+   cause at 1.0 V has not been traced. The stretch row gates nothing.
 
 Departures from the plan
 ------------------------

@@ -73,8 +73,9 @@ and the run that covers it.
      - Budget of 1.0 pJ a cycle with compact transmission-gate registers,
        gated sequencer clock and word-selected write drivers.
      - ``power`` at tt: met on the schematic (103.8 uW), missed on the
-       drawn column with the clocked-inverter registers (196.8 uW, open
-       in the design notes)
+       one-row drawn column with the clocked-inverter registers
+       (196.8 uW), and still missed after the compact column, the resized
+       registers and drivers (140.4 uW, open in the design notes)
    * - R8
      - The 129-cycle pattern run exceeds the run limit and CI time.
      - fatal for CI

@@ -230,78 +230,79 @@ of the project, and each must make a passing check fail there.
 ## Results
 
 The figures below come from one `.ci/run` (`make check`) on a clean clone
-of commit 95d60bf, unless a row says otherwise. Every column of the macro
-ran from the extraction of the drawn column, and every other block is a
-schematic with estimated wire loads. That run ended with SIGNOFF FAIL, for
-three reasons. The ss pattern-0 half stopped with "timestep too small" at
-277.8 ns. The active power came out at 196.8 uW. The register bench printed
-a phase gap of -5912 ps at ss, because it timed the clock phases while VDDP
-was still charging. The register bench has been mended since (VDDP preset,
-each edge timed in its own window) and gives 31.8 to 58.0 ps over the five
-corners in direct runs. The three pattern rows and `active_power` are
-listed in `signoff/pending`, and the design notes give what was tried for
-each. The whole run has not been repeated on the final commit.
+of commit e2d8d0d, unless a row says otherwise. Every column of the macro
+ran from the extraction of the compact drawn column, and every other block
+is a schematic with estimated wire loads. That run ended with SIGNOFF OPEN
+(exit 0): everything that failed is in `signoff/pending`. The ff pattern-0
+half stopped with "timestep too small" at 622.0 ns, and the power bench was
+stopped by its 30-minute time-out, which is now 45 minutes. The active
+power below comes from a direct run of the same power deck on the final
+netlist (`signoff sim ... power --corner tt_1v20_27c`). The commits after
+e2d8d0d change that time-out, `signoff/pending` and the documents only.
 
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
 | `function_tt` | 0 bit errors | 0 of 264 in each half | tt 1.2 V 27 C | met |
-| `patterns` | 0 bit errors | 0 of 264 in nine halves; ss pattern 0 stops at 277.8 ns | all five | open |
-| `patterns_bits` | 256 or more | 264 in nine halves | all five | open (ss pattern 0) |
-| `patterns_clock` | 100 MHz or more | 100 MHz in nine halves | all five | open (ss pattern 0) |
-| `read_access` | 5 ns | 4.06 ns at 0 C, 4.40 ns at 85 C | ss 1.08 V | met, extracted column |
-| `rbl_droop` | 100 mV | 11.3 mV, worst of 30 mismatch samples (9.9 mV the best) | ff 1.32 V 85 C | met, extracted column |
-| `active_power` | 120 uW | 196.8 uW (1.97 pJ a cycle, 193.9 uW through the header); the design notes split the rise | tt 1.2 V 27 C | missed, extracted column |
-| `sleep_current` | 2 uA | 0.60 uA with CLK running | ff 1.32 V 85 C | met |
+| `patterns` | 0 bit errors | 0 of 264 in nine halves; ff pattern 0 stops at 622.0 ns | all five | open |
+| `patterns_bits` | 256 or more | 264 in nine halves | all five | open (ff pattern 0) |
+| `patterns_clock` | 100 MHz or more | 100 MHz in nine halves | all five | open (ff pattern 0) |
+| `read_access` | 5 ns | 3.75 ns at 0 C, 4.09 ns at 85 C | ss 1.08 V | met, extracted column |
+| `rbl_droop` | 100 mV | 9.36 mV, worst of 30 mismatch samples (8.74 mV the best) | ff 1.32 V 85 C | met, extracted column |
+| `active_power` | 120 uW | 140.4 uW, 1.40 pJ a cycle, 137.4 uW through the header (direct run on the final netlist; the clean-clone run timed out) | tt 1.2 V 27 C | missed, extracted column |
+| `sleep_current` | 2 uA | 0.59 uA with CLK running | ff 1.32 V 85 C | met |
 | `sleep_retention` | 0 bits | 0 of 256 storage nodes changed | ff 1.32 V 85 C | met |
-| `wake_time` | 30 ns | 23.7 ns | ss 1.08 V 0 C | met |
+| `wake_time` | 30 ns | 23.4 ns | ss 1.08 V 0 C | met |
 | `register_function` | 0 errors | 0 at every corner | all five | met |
-| `register_phase_gap` | 0 ps or more | 31.8 to 83.6 ps at four corners, -5912 ps at ss (bench fault, since mended: 58.0 ps in a direct run) | all five | missed in that run |
-| `read_path_margin` | 0 ps or more | 596 ps, worst of 30 samples at ss (sample 6) and 30 at sf | ss, sf 1.08 V 0 C | met, extracted columns |
-| `write_path_margin` | 0 ps or more | 1611 ps, worst of 60 samples (sf, sample 29) | ss, sf 1.08 V 0 C | met, extracted columns |
+| `register_phase_gap` | 0 ps or more | 15.5 ps (ff) to 32.9 ps (ss) | all five | met |
+| `read_path_margin` | 0 ps or more | 613 ps, worst of 30 samples at ss (sample 6) and 30 at sf | ss, sf 1.08 V 0 C | met, extracted columns |
+| `write_path_margin` | 0 ps or more | 1842 ps, worst of 60 samples (sf, sample 25) | ss, sf 1.08 V 0 C | met, extracted columns |
 | `read_path_errors` | 0 bits | 0 in all 60 samples | ss, sf 1.08 V 0 C | met |
 | `sequencer_bench` | 0 failures | 0 | RTL, Icarus | met |
 | `sequencer_reset` | 0 unknowns | 0 | RTL, Icarus | met |
-| `column_read` (column configuration) | 0.7 ns | 0.376 ns tt, 0.666 ns ss, 0.261 ns ff | drawn column alone | met, SIGNOFF PASS |
+| `column_read` (column configuration) | 0.7 ns | 0.349 ns tt, 0.620 ns ss, 0.243 ns ff | drawn column alone | met, SIGNOFF PASS |
 | `model_access`, `flow_*` | | not built yet | | open |
-| `patterns_1v0` (stretch) | 0 bit errors | pattern 0 stops at 872 ns; pattern 1 reads 137 bits wrong and opens 130 wrong lines | ss 1.0 V 50 MHz | printed, missed |
+| `patterns_1v0` (stretch) | 0 bit errors | pattern 0 stops at 411.9 ns; pattern 1 reads 243 bits wrong and opens 130 wrong lines | ss 1.0 V 50 MHz | printed, missed |
 | `read_energy` (stretch) | 0.3 pJ | model not built yet | | printed |
 
 Both planted faults were caught in that run: the column fault by LVS in the column configuration, and the register fault by `register_function`.
 
 ## Simulation cost
 
-The macro has 4,130 MOS devices (2,288 in the array, 852 in the row
-decoders, 272 in the readout, 792 in the 22 registers, 232 in the
-synthesised sequencer, counted with some overlap of blocks) and every
-column carries 883 extracted capacitors. Every run uses Gear with KLU, a
-maximum step of one hundredth of the period and a 2 ns transient for its
-operating point. The figures below come from the clean-clone run of
-95d60bf (ngspice `rusage all` in each log), with eight runs side by side;
-for 39 of its first 50 minutes three more runs of the pattern deck shared
-the machine (eleven runs on eight cores), so the first wave of pattern
-halves and the wall time below are longer than a clean run's.
+The macro has 4,193 devices in its expanded netlist (2,288 in the array,
+852 in the row decoders, 272 in the readout, 792 in the 22 registers, 232
+in the synthesised sequencer, counted with some overlap of blocks) and
+every column carries 738 extracted capacitors. Every run uses Gear with
+KLU, a maximum step of one hundredth of the period and a 2 ns transient for
+its operating point. The figures below come from the clean-clone run of
+e2d8d0d (ngspice `rusage all` in each log), with eight runs side by side
+and nothing else on the machine.
 
 | Run | Wall time, one core each | Timepoints a cycle | Newton iterations a timepoint |
 |---|---|---|---|
-| pattern half, 100 MHz (nine complete) | 46.9 to 53.6 min | 150 to 176 | 4.3 to 4.5 |
-| pattern half, ss pattern 0 (stopped at 277.8 ns) | 18.2 min | | |
-| access, ss, 11 cycles | 7.9 and 8.4 min | 142 to 144 | 4.2 to 4.3 |
-| power, tt, 38 cycles | 28.0 min | | |
-| sleep, ss and ff, 26 cycles | 11.5 and 11.7 min | 129 to 139 | 3.2 to 3.3 |
-| slice, 60 mismatch samples | 57 min in all, about 1 min each | | |
-| register, five corners | 5.8 min in all | | |
-| droop, 30 samples | 10 min in all | | |
+| pattern half, 100 MHz (nine complete) | 48.2 to 50.5 min | 137 to 153 | 4.3 to 4.8 |
+| pattern half, ff pattern 0 (stopped at 622.0 ns) | 44.3 min | | |
+| stretch half, 50 MHz, pattern 1 | 57.5 min | 149 | 5.1 |
+| stretch half, 50 MHz, pattern 0 (stopped at 411.9 ns) | 18.1 min | | |
+| access, ss, 11 cycles | 6.8 and 7.8 min | 132 to 134 | 4.4 to 4.6 |
+| power, tt, 38 cycles | stopped by the 30-minute time-out | | |
+| sleep, ss and ff, 26 cycles | 12.7 min each | 123 to 129 | 3.2 to 3.4 |
+| slice, 60 mismatch samples | 64.5 min in all, about 1 min each | | |
+| register, five corners | 5.9 min in all, and 4.8 min more for the planted fault | | |
+| droop, 30 samples | 6.4 min in all | | |
 
-The runs add up to about 690 CPU-minutes of wall time on their cores
-(620 CPU-minutes of user time). `.ci/run` took 105 minutes on eight cores,
-against 120 for CI and the 90 that the macro's budget allows, because the
-first wave of eight pattern halves holds the machine for about 50 minutes
-and the stretch halves at 50 MHz, which start after it, take as long again.
-Run alone beside six or seven others, a half took 40 to 44 minutes on the
-extracted column with the new registers, against 40 to 43 minutes on the
-schematic before. The 0.1 ns maximum step stays, because the
-0.2 ns step stopped runs and a 0.05 ns step costs 1.6 times as much.
-
+The runs add up to about 665 CPU-minutes, and the whole `.ci/run` used
+702 CPU-minutes of user time. `.ci/run` took 115.9 minutes on eight cores,
+against 120 for CI and the 90 that the macro's budget allows. The first
+wave of eight pattern halves holds the machine for 48 to 50 minutes, and
+the two stretch halves, which the locked order puts after every other
+pattern half, the access, droop, power and sleep runs, start only after
+it, at 51 and 56 minutes; the stretch pattern-1 half then sets the end.
+A profile of eight cycles at tt puts 87 % of the run time in device
+evaluation, so the cost follows the device count and the number of Newton
+iterations. A looser `abstol` (1e-11) and `vntol` (1e-5) changed the
+iteration count by less than 3 %. With a 0.2 ns maximum step at 100 MHz
+the ss pattern-0 half on the one-row column took 10.8 iterations a
+timepoint and still stopped, at 543.6 ns after 34 minutes. Neither is used.
 ## Files
 
 | Folder | Content |
