@@ -306,8 +306,18 @@ Whole-macro runs stop with "timestep too small"
    pattern-0 half, which had passed with the lighter buffer, stops at
    622.0 ns instead. The stretch pattern-0 half at 1.0 V stops at 411.9 ns.
    The sleep bench at the crossed corner sf 1.32 V 85 C stops the same way
-   at 26.6 ns. The pattern rows stay listed with their reason until the
-   failing evaluation is found.
+   at 26.6 ns, which makes it the cheapest case to study (under 3 minutes).
+   A rerun that saved every node stopped at the same step. The last
+   accepted point is the fall of the sense enable into the four output
+   registers (sae from 1.32 to 0.84 V in one 0.1 ns step). Just before it,
+   the long-channel sense-delay nodes had overshot the rails (sd2 1.54 V,
+   sd3 -0.19 V, sd4 1.46 V), and the series-stack nodes inside the output
+   registers sat 0.1 to 0.2 V outside them (mn2 -0.18 V, sk_p 1.39 V). Every
+   kit device also carries an internal gate node, which is why the macro
+   solves about 14,600 equations. The same deck ran through with the Sparse
+   solver and with ``gmin`` at 1e-10, but any change to the run moves the
+   stop, so neither result shows a cause. The pattern rows stay listed with
+   their reason until the failing evaluation is found.
 
 Active power over the limit on the drawn column
    The clean-clone run of 95d60bf gave 196.8 uW at tt against the 120 uW
