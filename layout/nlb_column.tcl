@@ -354,11 +354,9 @@ proc land {x pin} {
 # Supply tap or track up to a metal5 strap
 proc up_to_metal5 {net x y} {
     via1 $x $y
-    foreach layer {metal2 metal3 metal4} {
-        rect $layer [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    }
-    rect metal5 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    foreach layer {via2 via3 via4} {cut $layer $x $y 0.1}
+    up_to_metal4 $x $y
+    rect metal4 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    via4_at $x $y
     note_metal2 $net [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     track_via_needed $net $x $y
 }
