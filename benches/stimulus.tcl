@@ -3,13 +3,13 @@
 #   tclsh benches/stimulus.tcl [OUTDIR]     (default benches/stim)
 #
 # Edge k of CLK lies at (k+1) periods; the inputs of cycle k are launched
-# 200 ps after edge k-1 with 100 ps edges, and every pin is driven by a
-# standard-cell buffer on the bench supply.
+# 50 ps after edge k-1 with 100 ps edges, so every run checks the input hold
+# time, and every pin is driven by a standard-cell buffer on the bench supply.
 
 source [file join [file dirname [info script]] cycles.tcl]
 
 namespace eval stimulus {
-    variable launch 0.2e-9
+    variable launch 0.05e-9
     variable edge 100e-12
     variable driver sg13g2_buf_2
 }
