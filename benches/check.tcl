@@ -170,15 +170,15 @@ proc check::supply_power {waves start stop} {
     return [expr {-$current * $vdd}]
 }
 
-# Mean supply power over the 32 cycles after four warm-up accesses. The
+# Mean supply power over the measured cycles after the warm-up accesses. The
 # header carries the whole periphery; the rest is the array, the sequencer,
 # the header and clamp drivers and the output stage.
 proc check::power {waves} {
     set table [cycles::power]
     set edges [edges $table $waves]
     lassign [read_errors $table [cycles::power_preset] 0 $waves $edges] wrong checked
-    set start [lindex $edges 5]
-    set stop [lindex $edges 37]
+    set start [lindex $edges [expr {1 + $cycles::power_warmup}]]
+    set stop [lindex $edges [expr {1 + $cycles::power_warmup + $cycles::power_cycles}]]
     set power [supply_power $waves $start $stop]
     set times [waves::column $waves time]
     set vdd [lindex [waves::column $waves vpwr] 0]

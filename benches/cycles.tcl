@@ -97,11 +97,19 @@ proc cycles::access_preset {} {
     return $memory
 }
 
-# Random traffic on both ports, fixed seed
+# Random traffic on both ports, fixed seed: four warm-up accesses, then the
+# measured cycles
+namespace eval cycles {
+    variable power_warmup 4
+    variable power_cycles 16
+}
+
 proc cycles::power {} {
+    variable power_warmup
+    variable power_cycles
     expr {srand(20261219)}
     set table [list [warmup]]
-    for {set i 0} {$i < 36} {incr i} {
+    for {set i 0} {$i < $power_warmup + $power_cycles} {incr i} {
         lappend table [dict create re 1 ra [expr {int(rand() * 64)}] \
             we 1 wa [expr {int(rand() * 64)}] d [expr {int(rand() * 16)}]]
     }

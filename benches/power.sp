@@ -20,7 +20,7 @@ Cw_q2 q2_load 0 2f $ wire load
 Cw_q3 q3_load 0 2f $ wire load
 Cw_ready ready_load 0 2f $ wire load
 
-.tran 100p {period_ns*38.25e-9} 0 0.1n
+.tran 100p {period_ns*22.25e-9} 0 0.1n
 
 .control
 save v(clk) v(vpwr) v(q0) v(q1) v(q2) v(q3) i(vpwr) v(xdut.vddp) @n.xdut.xpower.xmhdr.nsg13_hv_pmos[ids]

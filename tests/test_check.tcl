@@ -186,7 +186,24 @@ test check-power-known {power of a known supply current} -body {
     for {set bit 0} {$bit < 4} {incr bit} {
         dict set columns v(q$bit) [list q_bit $reads {} $bit]
     }
-    set figures [check::power [waves::read [synthesize $scratch/power.txt 382.5 $columns]]]
+    set figures [check::power [waves::read [synthesize $scratch/power.txt 222.5 $columns]]]
     format "%.1f %.2f %.1f %.1f %d" [dict get $figures active_uw] [dict get $figures energy_pj_per_cycle] \
         [dict get $figures periphery_uw] [dict get $figures always_on_uw] [dict get $figures wrong_bits]
 } -result {60.0 0.60 36.0 24.0 0}
+
+# Twice the current in the warm-up and after the last measured cycle, so a
+# window moved by a cycle at either end or taken over the whole run shows
+proc window_current {now} {
+    return [expr {$now >= 60.0 && $now < 220.0 ? -5e-5 : -1e-4}]
+}
+
+test check-power-window {power over the measured cycles only} -body {
+    set columns [dict create v(clk) clock v(vpwr) {constant 1.2} i(vpwr) window_current \
+        {@n.xdut.xpower.xmhdr.nsg13_hv_pmos[ids]} {constant -3e-5}]
+    set reads [cycles::expected_reads [cycles::power] [cycles::power_preset] 0]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        dict set columns v(q$bit) [list q_bit $reads {} $bit]
+    }
+    set figures [check::power [waves::read [synthesize $scratch/power_window.txt 242.5 $columns]]]
+    format "%.1f" [dict get $figures active_uw]
+} -result {60.0}
