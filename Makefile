@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 
 SEQ_NETLIST := build/seq/nlb_sleep_seq.sp
-BLOCKS := $(addprefix spice/,nlb_bitcell.sp nlb_column.sp nlb_array.sp nlb_dff.sp nlb_rowdec.sp \
+BLOCKS := $(addprefix spice/,nlb_bitcell.sp nlb_column.sp nlb_array.sp nlb_dff.sp nlb_indelay.sp nlb_rowdec.sp \
     nlb_write.sp nlb_readout.sp nlb_power.sp) $(SEQ_NETLIST) spice/niplinebuffer.sp
 STIMULUS := $(addprefix build/stim/,patterns.inc access.inc power.inc sleep.inc)
 

@@ -1,4 +1,4 @@
-* register: capture, clear, setup, hold and clock-phase gap of nlb_dff
+* register: capture, clear, setup, hold and clock-phase gap of nlb_dff, and setup and hold at the pins
 .param setup_rise=500p setup_fall=500p hold_rise=300p hold_fall=300p
 
 * supplies
@@ -65,10 +65,70 @@ Xsf dsf_in ck_in 0 qsf qbsf vpwr VDDP 0 stage
 Xhr dhr_in ck_in 0 qhr qbhr vpwr VDDP 0 stage
 Xhf dhf_in ck_in 0 qhf qbhf vpwr VDDP 0 stage
 
+* setup and hold at the pins, each search on an address register and the
+* write-enable register behind their own pins, which follow one source
+.param pin_setup_rise=1500p pin_setup_fall=1500p pin_hold_rise=600p pin_hold_fall=600p
+
+* clock buffer as in nlb_rowdec
+Xbclk CLK ck_in vpwr 0 sg13g2_buf_2
+XMckin_p clk_b CLK VDDP vpwr sg13_lv_pmos w=0.8u l=0.13u
+XMckin_n clk_b CLK 0 0 sg13_lv_nmos w=0.4u l=0.13u
+XMckout_p CKB clk_b VDDP vpwr sg13_lv_pmos w=3.0u l=0.13u
+XMckout_n CKB clk_b 0 0 sg13_lv_nmos w=1.5u l=0.13u
+Cw_ckb CKB 0 15f $ wire load
+
+* rest of the CKB load in the macro
+* Ten registers as one instance make 18 with the eight searched ones. The
+* first gates of the delay chain, the read-enable NAND and the write-pulse
+* inverter are drawn as inverters.
+Xckload 0 CKB 0 ckload_q ckload_qb vpwr VDDP 0 nlb_dff m=10
+XMchain_p ckload_chain CKB VDDP vpwr sg13_lv_pmos w=0.15u l=1.1u
+XMchain_n ckload_chain CKB 0 0 sg13_lv_nmos w=0.2u l=0.13u
+XMren_p ckload_ren CKB VDDP vpwr sg13_lv_pmos w=0.4u l=0.13u
+XMren_n ckload_ren CKB 0 0 sg13_lv_nmos w=0.8u l=0.13u
+XMclkn_p ckload_clkn CKB VDDP vpwr sg13_lv_pmos w=0.6u l=0.13u
+XMclkn_n ckload_clkn CKB 0 0 sg13_lv_nmos w=0.3u l=0.13u
+
+* address pin and write-enable pin with READY high, as in nlb_rowdec
+.subckt pin_pair source ckb ready qa qw vpwr vddp vss
+Xbra ra source vpwr vss sg13g2_buf_2
+Xdra ra ra_delayed vpwr vddp vss nlb_indelay
+Xra ra_delayed ckb vss qa qa_b vpwr vddp vss nlb_dff
+Cw_qa qa vss 15f $ wire load
+Xlqa qa_load qa vddp vss sg13g2_inv_1
+Cw_qa_b qa_b vss 3f $ wire load
+Xlqa_b qa_b_load qa_b vddp vss sg13g2_inv_1
+
+Xbwe we source vpwr vss sg13g2_buf_2
+Xdwe we we_delayed vpwr vddp vss nlb_indelay
+XMwe_p0 we_ready_b we_delayed vddp vpwr sg13_lv_pmos w=0.2u l=0.13u
+XMwe_p1 we_ready_b ready vddp vpwr sg13_lv_pmos w=0.2u l=0.13u
+XMwe_n0 we_ready_b we_delayed we_ready_s1 vss sg13_lv_nmos w=0.2u l=0.13u
+XMwe_n1 we_ready_s1 ready vss vss sg13_lv_nmos w=0.2u l=0.13u
+XMwe_ip we_ready we_ready_b vddp vpwr sg13_lv_pmos w=0.22u l=0.13u
+XMwe_in we_ready we_ready_b vss vss sg13_lv_nmos w=0.15u l=0.13u
+Xwe we_ready ckb vss qw qw_b vpwr vddp vss nlb_dff
+Cw_qw qw vss 15f $ wire load
+Xlqw qw_load qw vddp vss sg13g2_inv_1
+Cw_qw_b qw_b vss 3f $ wire load
+Xlqw_b qw_b_load qw_b vddp vss sg13g2_inv_1
+.ends pin_pair
+
+Vpsr psr_source 0 PWL(0 0 {8n-pin_setup_rise-50p} 0 {8n-pin_setup_rise+50p} {vdd})
+Vpsf psf_source 0 PWL(0 {vdd} {8n-pin_setup_fall-50p} {vdd} {8n-pin_setup_fall+50p} 0)
+Vphr phr_source 0 PWL(0 0 5.95n 0 6.05n {vdd} {8n+pin_hold_rise-50p} {vdd} {8n+pin_hold_rise+50p} 0)
+Vphf phf_source 0 PWL(0 {vdd} 5.95n {vdd} 6.05n 0 {8n+pin_hold_fall-50p} 0 {8n+pin_hold_fall+50p} {vdd})
+Xpsr psr_source CKB vpwr qa_sr qw_sr vpwr VDDP 0 pin_pair
+Xpsf psf_source CKB vpwr qa_sf qw_sf vpwr VDDP 0 pin_pair
+Xphr phr_source CKB vpwr qa_hr qw_hr vpwr VDDP 0 pin_pair
+Xphf phf_source CKB vpwr qa_hf qw_hf vpwr VDDP 0 pin_pair
+
 .save v(vpwr) v(xmain.ck) v(xmain.d) v(q) v(qb) v(clr)
 .save v(xmain.xdut.c1) v(xmain.xdut.c2) v(xmain.xdut.c3)
 .save v(xsr.ck) v(xsr.d) v(qsr) v(xsf.ck) v(xsf.d) v(qsf)
 .save v(xhr.ck) v(xhr.d) v(qhr) v(xhf.ck) v(xhf.d) v(qhf)
+.save v(clk) v(xpsr.ra) v(xpsr.we) v(qa_sr) v(qw_sr) v(xpsf.ra) v(xpsf.we) v(qa_sf) v(qw_sf)
+.save v(xphr.ra) v(xphr.we) v(qa_hr) v(qw_hr) v(xphf.ra) v(xphf.we) v(qa_hf) v(qw_hf)
 .tran 5p 34.2n 0 40p
 
 .control
@@ -203,6 +263,55 @@ if td_sr < 0 or td_sf < 0 or td_hr < 0 or td_hf < 0
   echo "register: no D edge on a search register"
   quit 1
 end
+
+* reference clock to Q of the pin searches, from the CLK pin edge
+let tclk1 = -1
+meas tran tclk1 when v(clk)=$&vh rise=2
+if tclk1 < 0
+  echo "register: no CLK pin edge"
+  quit 1
+end
+let cq_psr_a = -1
+let cq_psr_w = -1
+let cq_psf_a = -1
+let cq_psf_w = -1
+let cq_phr_a = -1
+let cq_phr_w = -1
+let cq_phf_a = -1
+let cq_phf_w = -1
+meas tran cq_psr_a when v(qa_sr)=$&vh rise=1 td=$&tclk1
+meas tran cq_psr_w when v(qw_sr)=$&vh rise=1 td=$&tclk1
+meas tran cq_psf_a when v(qa_sf)=$&vh fall=1 td=$&tclk1
+meas tran cq_psf_w when v(qw_sf)=$&vh fall=1 td=$&tclk1
+meas tran cq_phr_a when v(qa_hr)=$&vh rise=1 td=$&tclk1
+meas tran cq_phr_w when v(qw_hr)=$&vh rise=1 td=$&tclk1
+meas tran cq_phf_a when v(qa_hf)=$&vh fall=1 td=$&tclk1
+meas tran cq_phf_w when v(qw_hf)=$&vh fall=1 td=$&tclk1
+if cq_psr_a < 0 or cq_psr_w < 0 or cq_psf_a < 0 or cq_psf_w < 0 or cq_phr_a < 0 or cq_phr_w < 0 or cq_phf_a < 0 or cq_phf_w < 0
+  echo "register: a pin search register missed its capture with the wide margins"
+  quit 1
+end
+let tp_psr_a = -1
+let tp_psr_w = -1
+let tp_psf_a = -1
+let tp_psf_w = -1
+let tp_phr_a = -1
+let tp_phr_w = -1
+let tp_phf_a = -1
+let tp_phf_w = -1
+meas tran tp_psr_a when v(xpsr.ra)=$&vh rise=1
+meas tran tp_psr_w when v(xpsr.we)=$&vh rise=1
+meas tran tp_psf_a when v(xpsf.ra)=$&vh fall=1
+meas tran tp_psf_w when v(xpsf.we)=$&vh fall=1
+meas tran tp_phr_a when v(xphr.ra)=$&vh fall=1
+meas tran tp_phr_w when v(xphr.we)=$&vh fall=1
+meas tran tp_phf_a when v(xphf.ra)=$&vh rise=1
+meas tran tp_phf_w when v(xphf.we)=$&vh rise=1
+if tp_psr_a < 0 or tp_psr_w < 0 or tp_psf_a < 0 or tp_psf_w < 0 or tp_phr_a < 0 or tp_phr_w < 0 or tp_phf_a < 0 or tp_phf_w < 0
+  echo "register: no pin edge on a pin search"
+  quit 1
+end
+
 set errors_s = "$&errors"
 set clk_q_s = "$&clk_q"
 set gap_s = "$&gap"
@@ -210,6 +319,14 @@ let limit_sr = 1.1*(cq_sr - tck1)
 let limit_sf = 1.1*(cq_sf - tck1)
 let limit_hr = 1.1*(cq_hr - tck1)
 let limit_hf = 1.1*(cq_hf - tck1)
+let limit_psr_a = 1.1*(cq_psr_a - tclk1)
+let limit_psr_w = 1.1*(cq_psr_w - tclk1)
+let limit_psf_a = 1.1*(cq_psf_a - tclk1)
+let limit_psf_w = 1.1*(cq_psf_w - tclk1)
+let limit_phr_a = 1.1*(cq_phr_a - tclk1)
+let limit_phr_w = 1.1*(cq_phr_w - tclk1)
+let limit_phf_a = 1.1*(cq_phf_a - tclk1)
+let limit_phf_w = 1.1*(cq_phf_w - tclk1)
 
 * Bisect the D offsets together. A point passes when Q is past half supply
 * within 1.1 times the reference clock to Q and still there at the end.
@@ -228,6 +345,36 @@ set lead_sr = "$&lead_sr"
 set lead_sf = "$&lead_sf"
 set lag_hr = "$&lag_hr"
 set lag_hf = "$&lag_hf"
+set limit_psr_a = "$&limit_psr_a"
+set limit_psr_w = "$&limit_psr_w"
+set limit_psf_a = "$&limit_psf_a"
+set limit_psf_w = "$&limit_psf_w"
+set limit_phr_a = "$&limit_phr_a"
+set limit_phr_w = "$&limit_phr_w"
+set limit_phf_a = "$&limit_phf_a"
+set limit_phf_w = "$&limit_phf_w"
+* The two pins of a search follow one source. Setup takes the earlier
+* pin edge and hold the later one.
+let lead_psr = tclk1 - tp_psr_a
+if tclk1 - tp_psr_w > lead_psr
+  let lead_psr = tclk1 - tp_psr_w
+end
+set lead_psr = "$&lead_psr"
+let lead_psf = tclk1 - tp_psf_a
+if tclk1 - tp_psf_w > lead_psf
+  let lead_psf = tclk1 - tp_psf_w
+end
+set lead_psf = "$&lead_psf"
+let lag_phr = tp_phr_a - tclk1
+if tp_phr_w - tclk1 > lag_phr
+  let lag_phr = tp_phr_w - tclk1
+end
+set lag_phr = "$&lag_phr"
+let lag_phf = tp_phf_a - tclk1
+if tp_phf_w - tclk1 > lag_phf
+  let lag_phf = tp_phf_w - tclk1
+end
+set lag_phf = "$&lag_phf"
 set lo_sr = -100p
 set hi_sr = 500p
 set lo_sf = -100p
@@ -236,7 +383,15 @@ set lo_hr = -300p
 set hi_hr = 300p
 set lo_hf = -300p
 set hi_hf = 300p
-repeat 7
+set lo_psr = -300p
+set hi_psr = 1500p
+set lo_psf = -300p
+set hi_psf = 1500p
+set lo_phr = -700p
+set hi_phr = 600p
+set lo_phf = -700p
+set hi_phf = 600p
+repeat 8
   let mid_sr = (($lo_sr) + ($hi_sr))/2
   let mid_sf = (($lo_sf) + ($hi_sf))/2
   let mid_hr = (($lo_hr) + ($hi_hr))/2
@@ -245,10 +400,22 @@ repeat 7
   set mid_sf = "$&mid_sf"
   set mid_hr = "$&mid_hr"
   set mid_hf = "$&mid_hf"
+  let mid_psr = (($lo_psr) + ($hi_psr))/2
+  let mid_psf = (($lo_psf) + ($hi_psf))/2
+  let mid_phr = (($lo_phr) + ($hi_phr))/2
+  let mid_phf = (($lo_phf) + ($hi_phf))/2
+  set mid_psr = "$&mid_psr"
+  set mid_psf = "$&mid_psf"
+  set mid_phr = "$&mid_phr"
+  set mid_phf = "$&mid_phf"
   alterparam setup_rise = $mid_sr
   alterparam setup_fall = $mid_sf
   alterparam hold_rise = $mid_hr
   alterparam hold_fall = $mid_hf
+  alterparam pin_setup_rise = $mid_psr
+  alterparam pin_setup_fall = $mid_psf
+  alterparam pin_hold_rise = $mid_phr
+  alterparam pin_hold_fall = $mid_phf
   reset
   tran 5p 10n 0 40p
 
@@ -292,6 +459,73 @@ repeat 7
     quit 1
   end
 
+  let tclk = -1
+  meas tran tclk when v(clk)=$&vh rise=2
+  let tp_psr_a = -1
+  let tp_psr_w = -1
+  let tp_psf_a = -1
+  let tp_psf_w = -1
+  let tp_phr_a = -1
+  let tp_phr_w = -1
+  let tp_phf_a = -1
+  let tp_phf_w = -1
+  meas tran tp_psr_a when v(xpsr.ra)=$&vh rise=1
+  meas tran tp_psr_w when v(xpsr.we)=$&vh rise=1
+  meas tran tp_psf_a when v(xpsf.ra)=$&vh fall=1
+  meas tran tp_psf_w when v(xpsf.we)=$&vh fall=1
+  meas tran tp_phr_a when v(xphr.ra)=$&vh fall=1
+  meas tran tp_phr_w when v(xphr.we)=$&vh fall=1
+  meas tran tp_phf_a when v(xphf.ra)=$&vh rise=1
+  meas tran tp_phf_w when v(xphf.we)=$&vh rise=1
+  if tclk < 0 or tp_psr_a < 0 or tp_psr_w < 0 or tp_psf_a < 0 or tp_psf_w < 0 or tp_phr_a < 0 or tp_phr_w < 0 or tp_phf_a < 0 or tp_phf_w < 0
+    echo "register: no pin edge in a search step"
+    quit 1
+  end
+  let t_psr_a = tclk + ($limit_psr_a)
+  let t_psr_w = tclk + ($limit_psr_w)
+  let t_psf_a = tclk + ($limit_psf_a)
+  let t_psf_w = tclk + ($limit_psf_w)
+  let t_phr_a = tclk + ($limit_phr_a)
+  let t_phr_w = tclk + ($limit_phr_w)
+  let t_phf_a = tclk + ($limit_phf_a)
+  let t_phf_w = tclk + ($limit_phf_w)
+  let v_psr_a = -1
+  let e_psr_a = -1
+  let v_psr_w = -1
+  let e_psr_w = -1
+  let v_psf_a = -1
+  let e_psf_a = -1
+  let v_psf_w = -1
+  let e_psf_w = -1
+  let v_phr_a = -1
+  let e_phr_a = -1
+  let v_phr_w = -1
+  let e_phr_w = -1
+  let v_phf_a = -1
+  let e_phf_a = -1
+  let v_phf_w = -1
+  let e_phf_w = -1
+  meas tran v_psr_a find v(qa_sr) at=$&t_psr_a
+  meas tran e_psr_a find v(qa_sr) at=9.9n
+  meas tran v_psr_w find v(qw_sr) at=$&t_psr_w
+  meas tran e_psr_w find v(qw_sr) at=9.9n
+  meas tran v_psf_a find v(qa_sf) at=$&t_psf_a
+  meas tran e_psf_a find v(qa_sf) at=9.9n
+  meas tran v_psf_w find v(qw_sf) at=$&t_psf_w
+  meas tran e_psf_w find v(qw_sf) at=9.9n
+  meas tran v_phr_a find v(qa_hr) at=$&t_phr_a
+  meas tran e_phr_a find v(qa_hr) at=9.9n
+  meas tran v_phr_w find v(qw_hr) at=$&t_phr_w
+  meas tran e_phr_w find v(qw_hr) at=9.9n
+  meas tran v_phf_a find v(qa_hf) at=$&t_phf_a
+  meas tran e_phf_a find v(qa_hf) at=9.9n
+  meas tran v_phf_w find v(qw_hf) at=$&t_phf_w
+  meas tran e_phf_w find v(qw_hf) at=9.9n
+  if v_psr_a < -0.5 or e_psr_a < -0.5 or v_psr_w < -0.5 or e_psr_w < -0.5 or v_psf_a < -0.5 or e_psf_a < -0.5 or v_psf_w < -0.5 or e_psf_w < -0.5 or v_phr_a < -0.5 or e_phr_a < -0.5 or v_phr_w < -0.5 or e_phr_w < -0.5 or v_phf_a < -0.5 or e_phf_a < -0.5 or v_phf_w < -0.5 or e_phf_w < -0.5
+    echo "register: no Q value in a pin search step"
+    quit 1
+  end
+
   if q_sr > vh and e_sr > vh
     let lead = tck - td_sr
     set lead_sr = "$&lead"
@@ -320,6 +554,46 @@ repeat 7
   else
     set lo_hf = $mid_hf
   end
+  if v_psr_a > vh and e_psr_a > vh and v_psr_w > vh and e_psr_w > vh
+    let lead = tclk - tp_psr_a
+    if tclk - tp_psr_w > lead
+      let lead = tclk - tp_psr_w
+    end
+    set lead_psr = "$&lead"
+    set hi_psr = $mid_psr
+  else
+    set lo_psr = $mid_psr
+  end
+  if v_psf_a < vh and e_psf_a < vh and v_psf_w < vh and e_psf_w < vh
+    let lead = tclk - tp_psf_a
+    if tclk - tp_psf_w > lead
+      let lead = tclk - tp_psf_w
+    end
+    set lead_psf = "$&lead"
+    set hi_psf = $mid_psf
+  else
+    set lo_psf = $mid_psf
+  end
+  if v_phr_a > vh and e_phr_a > vh and v_phr_w > vh and e_phr_w > vh
+    let lag = tp_phr_a - tclk
+    if tp_phr_w - tclk > lag
+      let lag = tp_phr_w - tclk
+    end
+    set lag_phr = "$&lag"
+    set hi_phr = $mid_phr
+  else
+    set lo_phr = $mid_phr
+  end
+  if v_phf_a < vh and e_phf_a < vh and v_phf_w < vh and e_phf_w < vh
+    let lag = tp_phf_a - tclk
+    if tp_phf_w - tclk > lag
+      let lag = tp_phf_w - tclk
+    end
+    set lag_phf = "$&lag"
+    set hi_phf = $mid_phf
+  else
+    set lo_phf = $mid_phf
+  end
 end
 
 let lead_sr = $lead_sr
@@ -339,11 +613,25 @@ if lag_hf > lag_hr
   let hold_ps = 1e12*lag_hf
 end
 let gap_ps = 1e12*gap
+let lead_psr = $lead_psr
+let lead_psf = $lead_psf
+let lag_phr = $lag_phr
+let lag_phf = $lag_phf
+let input_setup_ps = 1e12*lead_psr
+if lead_psf > lead_psr
+  let input_setup_ps = 1e12*lead_psf
+end
+let input_hold_ps = 1e12*lag_phr
+if lag_phf > lag_phr
+  let input_hold_ps = 1e12*lag_phf
+end
 echo "errors = $&errors"
 echo "clk_q_ps = $&clk_q_ps"
 echo "setup_ps = $&setup_ps"
 echo "hold_ps = $&hold_ps"
 echo "gap_ps = $&gap_ps"
+echo "input_setup_ps = $&input_setup_ps"
+echo "input_hold_ps = $&input_hold_ps"
 quit 0
 .endc
 

@@ -79,6 +79,56 @@ Address register lost its hold time with a lighter clock buffer
    in about 0.3 ns. The clock buffer is back at 1.5/3.0 um, where it now
    drives a lighter load than before the register was resized.
 
+No input hold time at the pins
+   Once the benches changed every input 50 ps after the clock edge, the
+   access bench at ss 1.08 V 0 C read 12 of 32 bits wrong on d4ab2da, while
+   the old 0.2 ns launch read all of them right. RA, WA and D went straight
+   to the register masters, and RE and WE only through the READY NAND and
+   its inverter, but a master stays open until its phase c1 falls, three
+   inverters behind CLK. The register bench now also searches setup and hold
+   at the pins of an address register and of the write-enable register,
+   behind the macro's clock buffer with its CKB load. With the input delay
+   replaced by a 1 ohm resistor it gives a hold time of +161 ps at ss (a
+   direct run of the ss deck that ``signoff sim`` wrote). Every input now
+   passes ``nlb_indelay`` before its register: a minimum inverter, which is
+   the only pin load, and an inverter of 0.7 um pMOS and 1.4 um nMOS
+   channels. That is four devices an input, 72 in all, and the expanded
+   macro grows from 4,193 to 4,265 devices. The register bench at the five
+   corners (``signoff sim ... register``, schematic blocks) then gives
+   ``input_hold_ps`` of -160 ps (sf) to -252 ps (fs) and ``input_setup_ps``
+   of 257 ps (ff) to 445 ps (ss):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Hold at the pins
+        - Setup at the pins
+      * - tt 1.2 V 27 C
+        - -171 ps
+        - 292 ps
+      * - ss 1.08 V 0 C
+        - -194 ps
+        - 445 ps
+      * - ff 1.32 V 85 C
+        - -174 ps
+        - 257 ps
+      * - sf 1.08 V 0 C
+        - -160 ps
+        - 298 ps
+      * - fs 1.08 V 85 C
+        - -252 ps
+        - 430 ps
+
+   A first cut with 1.0 and 2.0 um channels gave -289 to -473 ps, but took
+   4.2 fC from VDDP for every input edge at tt against 3.2 fC now (a small
+   deck of one delay and its register). At eight input edges a cycle, as with
+   random addresses and data, that is about 3 uW at 100 MHz, estimated from
+   that charge and not taken from the power bench. The access bench at ss
+   1.08 V 0 C (extracted column) now reads all 32 bits right with 3.75 ns
+   access, and one slice run at ss without mismatch gives 705 ps of read
+   margin, 2358 ps of write margin and no wrong bit.
+
 Sleep sequencer
 ---------------
 

@@ -89,10 +89,25 @@ emit "* clamp polarity"
 inv clamp clamp_b CLAMP 0.2 0.3 "two gate loads"
 blank
 
+emit "* input delays"
+emit "* A register master stays open until c1 falls, three inverters behind CLK, so"
+emit "* every input is delayed past that to let the pins change right after the edge."
+foreach pin {RE WE} {
+    set name [string tolower $pin]
+    emit "Xdelay_$name $pin ${name}_delayed VPWR VDDP VSS nlb_indelay"
+}
+foreach prefix {RA WA} {
+    for {set i 0} {$i < 6} {incr i} {
+        set name [string tolower $prefix]$i
+        emit "Xdelay_$name $prefix$i ${name}_delayed VPWR VDDP VSS nlb_indelay"
+    }
+}
+blank
+
 emit "* enables loaded only while READY"
-nand re_ready re_ready_b {RE READY} 0.2 0.2 "pin load only"
+nand re_ready re_ready_b {re_delayed READY} 0.2 0.2 "light load on the input delay"
 inv re_ready re_ready re_ready_b 0.15 0.22 "one register input"
-nand we_ready we_ready_b {WE READY} 0.2 0.2 "pin load only"
+nand we_ready we_ready_b {we_delayed READY} 0.2 0.2 "light load on the input delay"
 inv we_ready we_ready we_ready_b 0.15 0.22 "one register input"
 blank
 
@@ -101,11 +116,11 @@ emit "Xreg_re re_ready CKB CLAMP re_q re_qb VPWR VDDP VSS nlb_dff"
 emit "Xreg_we we_ready CKB CLAMP WEQ we_qb VPWR VDDP VSS nlb_dff"
 for {set i 0} {$i < 6} {incr i} {
     set q [expr {$i >= 4 ? "RAQ$i" : "ra${i}_q"}]
-    emit "Xreg_ra$i RA$i CKB VSS $q ra${i}_qb VPWR VDDP VSS nlb_dff"
+    emit "Xreg_ra$i ra${i}_delayed CKB VSS $q ra${i}_qb VPWR VDDP VSS nlb_dff"
 }
 for {set i 0} {$i < 6} {incr i} {
     set q [expr {$i >= 4 ? "WAQ$i" : "wa${i}_q"}]
-    emit "Xreg_wa$i WA$i CKB VSS $q wa${i}_qb VPWR VDDP VSS nlb_dff"
+    emit "Xreg_wa$i wa${i}_delayed CKB VSS $q wa${i}_qb VPWR VDDP VSS nlb_dff"
 }
 # Local names for the exported register outputs
 set ::alias [dict create ra4_q RAQ4 ra5_q RAQ5 wa4_q WAQ4 wa5_q WAQ5]

@@ -2,11 +2,17 @@
 .subckt nlb_write CKB D0 D1 D2 D3 WEQ WAQ4 WAQ5 WD0 WD1 WD2 WD3
 + WSEL0 WSEL1 WSEL2 WSEL3 VPWR VDDP VSS
 
+* input delays, for the hold time at the pins
+Xdelay_d0 D0 d0_delayed VPWR VDDP VSS nlb_indelay
+Xdelay_d1 D1 d1_delayed VPWR VDDP VSS nlb_indelay
+Xdelay_d2 D2 d2_delayed VPWR VDDP VSS nlb_indelay
+Xdelay_d3 D3 d3_delayed VPWR VDDP VSS nlb_indelay
+
 * data registers, Q drives the column write drivers directly
-Xreg_d0 D0 CKB VSS WD0 wd0_b VPWR VDDP VSS nlb_dff
-Xreg_d1 D1 CKB VSS WD1 wd1_b VPWR VDDP VSS nlb_dff
-Xreg_d2 D2 CKB VSS WD2 wd2_b VPWR VDDP VSS nlb_dff
-Xreg_d3 D3 CKB VSS WD3 wd3_b VPWR VDDP VSS nlb_dff
+Xreg_d0 d0_delayed CKB VSS WD0 wd0_b VPWR VDDP VSS nlb_dff
+Xreg_d1 d1_delayed CKB VSS WD1 wd1_b VPWR VDDP VSS nlb_dff
+Xreg_d2 d2_delayed CKB VSS WD2 wd2_b VPWR VDDP VSS nlb_dff
+Xreg_d3 d3_delayed CKB VSS WD3 wd3_b VPWR VDDP VSS nlb_dff
 Cw_wd0 WD0 VSS 10f $ wire load
 Cw_wd1 WD1 VSS 10f $ wire load
 Cw_wd2 WD2 VSS 10f $ wire load

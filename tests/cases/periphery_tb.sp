@@ -10,6 +10,7 @@
 .temp 27
 
 .include ../../spice/nlb_dff.sp
+.include ../../spice/nlb_indelay.sp
 .include ../../spice/nlb_rowdec.sp
 .include ../../spice/nlb_write.sp
 .option method=gear
