@@ -20,15 +20,16 @@ Cw_q2 q2_load 0 2f $ wire load
 Cw_q3 q3_load 0 2f $ wire load
 Cw_ready ready_load 0 2f $ wire load
 
-.tran 50p {period_ns*11.25e-9} 0 0.1n
+.tran 50p {period_ns*12.25e-9} 0 0.1n
 
 .control
 save v(clk) v(vpwr) v(q0) v(q1) v(q2) v(q3) v(xdut.vddp)
+save v(xdut.slsel0) v(xdut.slsel1) v(xdut.slsel2) v(xdut.slsel3) v(xdut.rwl5) v(xdut.rwl10) v(xdut.rwl15)
 run
 rusage all
 linearize
 set wr_singlescale
 set wr_vecnames
-wrdata access.txt v(clk) v(vpwr) v(q0) v(q1) v(q2) v(q3) v(xdut.vddp)
+wrdata access.txt v(clk) v(vpwr) v(q0) v(q1) v(q2) v(q3) v(xdut.vddp) v(xdut.slsel0) v(xdut.slsel1) v(xdut.slsel2) v(xdut.slsel3) v(xdut.rwl5) v(xdut.rwl10) v(xdut.rwl15)
 .endc
 .end

@@ -118,21 +118,102 @@ proc check::patterns {waves} {
         clock_mhz [format %.6g [expr {1e-6 / [waves::period [rising $waves clk_source]]}]]]
 }
 
+# Q bits that leave the last read's word anywhere in a cycle that serves no
+# read, from the first read on. Q changes once per read and must hold until
+# the next one.
+proc check::held_errors {table memory pattern waves edges} {
+    set times [waves::column $waves time]
+    set half [expr {[lindex [waves::column $waves vpwr] 0] / 2.0}]
+    set reads [cycles::expected_reads $table $memory $pattern]
+    set changed 0
+    set checked 0
+    set last ""
+    for {set index 0} {$index < [llength $table]} {incr index} {
+        if {[dict exists $reads $index]} {
+            set last [dict get $reads $index]
+            continue
+        }
+        if {$last eq ""} {
+            continue
+        }
+        set edge [lindex $edges $index]
+        set next [lindex $edges [expr {$index + 1}]]
+        for {set bit 0} {$bit < $cycles::bits} {incr bit} {
+            lassign [waves::extremes $times [waves::column $waves q$bit] $edge $next] low high
+            if {(($last >> $bit) & 1) ? $low <= $half : $high >= $half} {
+                incr changed
+            }
+            incr checked
+        }
+    }
+    return [list $changed $checked]
+}
+
+proc check::between {times start stop} {
+    set result {}
+    foreach time $times {
+        if {$time > $start && $time < $stop} {
+            lappend result $time
+        }
+    }
+    return $result
+}
+
+# Select lead of every read that follows a change of the registered group:
+# from the old group's SLSEL falling to the read row's RWL rising, both
+# through VDDP/2, as cycle index and seconds. The last fall of the old
+# select and the first rise of the wordline in the cycle are taken, so a
+# glitch can only shorten the lead.
+proc check::select_leads {table waves edges} {
+    set times [waves::column $waves time]
+    set vddp [waves::column $waves xdut.vddp]
+    set leads {}
+    set previous ""
+    set index 0
+    foreach cycle [cycles::filled $table] {
+        set group [expr {[dict get $cycle ra] >> 4}]
+        if {[dict get $cycle re] && $previous ne "" && $group != $previous} {
+            set edge [lindex $edges $index]
+            set next [lindex $edges [expr {$index + 1}]]
+            set half [expr {[waves::value_at $times $vddp $edge] / 2.0}]
+            set row [cycles::row_of [dict get $cycle ra]]
+            set falls [between [waves::crossings $times [waves::column $waves xdut.slsel$previous] $half fall] $edge $next]
+            set rises [between [waves::crossings $times [waves::column $waves xdut.rwl$row] $half rise] $edge $next]
+            if {![llength $falls]} {
+                error "SLSEL$previous does not fall in the read of cycle $index"
+            }
+            if {![llength $rises]} {
+                error "RWL$row does not rise in the read of cycle $index"
+            }
+            lappend leads $index [expr {[lindex $rises 0] - [lindex $falls end]}]
+        }
+        set previous $group
+        incr index
+    }
+    if {![llength $leads]} {
+        error "no read follows a group change"
+    }
+    return $leads
+}
+
 # CLK to the last Q bit crossing mid-supply, worst over every read whose
-# data changes; a changing bit without a crossing is an error.
+# data changes; a changing bit without a crossing is an error. Any wrong
+# read bit, or a Q bit that moves in an unserved cycle, gives no figure.
 proc check::access {waves} {
     set table [cycles::access]
+    set memory [cycles::access_preset]
     set edges [edges $table $waves]
     set times [waves::column $waves time]
     set half [expr {[lindex [waves::column $waves vpwr] 0] / 2.0}]
-    lassign [read_errors $table [cycles::access_preset] 0 $waves $edges] wrong checked
-    if {$wrong} {
-        error "$wrong of $checked bits read wrong, so no access time is given"
+    lassign [read_errors $table $memory 0 $waves $edges] wrong checked
+    lassign [held_errors $table $memory 0 $waves $edges] changed held
+    if {$wrong || $changed} {
+        error "$wrong of $checked bits read wrong and $changed of $held held bits changed, so no access time is given"
     }
     set worst 0.0
     set measured 0
     set previous ""
-    foreach {index word} [cycles::expected_reads $table [cycles::access_preset] 0] {
+    foreach {index word} [cycles::expected_reads $table $memory 0] {
         set edge [lindex $edges $index]
         set next [lindex $edges [expr {$index + 1}]]
         if {$previous ne ""} {
@@ -142,12 +223,7 @@ proc check::access {waves} {
                     continue
                 }
                 set direction [expr {$now ? "rise" : "fall"}]
-                set found {}
-                foreach time [waves::crossings $times [waves::column $waves q$bit] $half $direction] {
-                    if {$time > $edge && $time < $next} {
-                        lappend found $time
-                    }
-                }
+                set found [between [waves::crossings $times [waves::column $waves q$bit] $half $direction] $edge $next]
                 if {![llength $found]} {
                     error "Q$bit does not $direction in the read of cycle $index"
                 }
@@ -160,7 +236,15 @@ proc check::access {waves} {
     if {!$measured} {
         error "no read changed Q"
     }
-    return [list t_clk_q_ns [expr {$worst * 1e9}] wrong_bits $wrong bits_checked $checked]
+
+    set leads [select_leads $table $waves $edges]
+    set figures [list t_clk_q_ns [expr {$worst * 1e9}] wrong_bits [expr {$wrong + $changed}] \
+        bits_checked [expr {$checked + $held}] \
+        select_lead_ps [expr {[tcl::mathfunc::min {*}[dict values $leads]] * 1e12}]]
+    foreach {index lead} $leads {
+        lappend figures select_lead_cycle${index}_ps [expr {$lead * 1e12}]
+    }
+    return $figures
 }
 
 proc check::supply_power {waves start stop} {
@@ -190,6 +274,38 @@ proc check::power {waves} {
         wrong_bits $wrong]
 }
 
+# Wrong Q bits of the reads taken at E0 and E1 of entry, each seen just
+# before the next edge
+proc check::entry_read_errors {table memory waves edges entry} {
+    variable setup
+    set filled [cycles::filled $table]
+    set errors 0
+    foreach index [list [expr {$entry - 1}] $entry] {
+        set cycle [lindex $filled $index]
+        if {![dict get $cycle re]} {
+            error "no read is presented in cycle $index of entry"
+        }
+        set word [lindex $memory [dict get $cycle ra]]
+        set at [expr {[lindex $edges [expr {$index + 1}]] - $setup}]
+        for {set bit 0} {$bit < $cycles::bits} {incr bit} {
+            if {[bit $waves q$bit $at] != (($word >> $bit) & 1)} {
+                incr errors
+            }
+        }
+    }
+    return $errors
+}
+
+# VDDP furthest from VSS over the last 100 ns before release. The pull-down
+# can leave it some tens of microvolts below VSS, which counts as a distance
+# too, so the figure is never negative.
+proc check::sleep_vddp {waves release} {
+    set times [waves::column $waves time]
+    lassign [waves::extremes $times [waves::column $waves xdut.vddp] \
+        [expr {$release - 105e-9}] [expr {$release - 5e-9}]] low high
+    return [expr {max(abs($low), abs($high))}]
+}
+
 proc check::sleep {waves} {
     set table [cycles::sleep]
     set edges [edges $table $waves]
@@ -197,16 +313,7 @@ proc check::sleep {waves} {
     set vdd [lindex [waves::column $waves vpwr] 0]
     set half [expr {$vdd / 2.0}]
 
-    # read taken at E1 of entry, seen at E2
-    set entry $cycles::sleep_entry
-    set word [lindex [cycles::sleep_preset] $cycles::sleep_word]
-    set entry_errors 0
-    set at [expr {[lindex $edges [expr {$entry + 1}]] - $check::setup}]
-    for {set bit 0} {$bit < $cycles::bits} {incr bit} {
-        if {[bit $waves q$bit $at] != (($word >> $bit) & 1)} {
-            incr entry_errors
-        }
-    }
+    set entry_errors [entry_read_errors $table [cycles::sleep_preset] $waves $edges $cycles::sleep_entry]
 
     # current over the last 100 ns before release
     set release [waves::crossings $times [waves::column $waves sleep] $half fall]
@@ -216,7 +323,7 @@ proc check::sleep {waves} {
     set release [lindex $release 0]
     set current [waves::mean $times [waves::column $waves i(vpwr)] \
         [expr {$release - 105e-9}] [expr {$release - 5e-9}]]
-    set vddp [waves::value_at $times [waves::column $waves xdut.vddp] [expr {$release - 5e-9}]]
+    set vddp [sleep_vddp $waves $release]
 
     # first time after release that Q shows the stored word
     set lowest {}

@@ -75,8 +75,19 @@ proc cycles::patterns_preset {pattern} {
 
 # Access cycles: reads of row 15 walk the four column groups with all bits
 # changing, a write to another word toggles every bit, then a read and a
-# write of one word in one cycle, and its read-back.
+# write of one word in one cycle, and its read-back. The last cycle raises
+# RE and WE. In the cycle before, RA points at a word other than the last
+# one read, and WA and D would write the complement of the victim word, so
+# a register that takes the new 1 one edge early either moves Q in the
+# unserved cycle or corrupts the victim, which the last cycle reads.
+namespace eval cycles {
+    variable access_unread 40
+    variable access_victim 26
+}
+
 proc cycles::access {} {
+    variable access_unread
+    variable access_victim
     set table [list [warmup]]
     set data 15
     foreach address {15 31 47 63 15 31} {
@@ -85,13 +96,17 @@ proc cycles::access {} {
     }
     lappend table [dict create re 1 ra 37 we 1 wa 37 d 5]
     lappend table [dict create re 1 ra 37 we 0 wa 37 d 5]
-    lappend table [dict create re 0 ra 37 we 0]
+
+    set complement [expr {[lindex [access_preset] $access_victim] ^ 15}]
+    lappend table [dict create re 0 ra $access_unread we 0 wa $access_victim d $complement]
+    lappend table [dict create re 1 ra $access_victim we 1 wa 16 d $complement]
     return $table
 }
 
 proc cycles::access_preset {} {
     set memory [lrepeat $cycles::words 0]
-    foreach {address word} {15 0 31 15 47 0 63 15 37 10 16 0} {
+    foreach {address word} [list 15 0 31 15 47 0 63 15 37 10 16 0 \
+            $cycles::access_unread 10 $cycles::access_victim 10] {
         lset memory $address $word
     }
     return $memory
@@ -147,11 +162,13 @@ proc cycles::expected_reads {table memory pattern} {
 }
 
 # Sleep and wake: a read of 1111 is taken at E1 of entry and checked at E2,
-# then sleep with CLK running, then wake with the same read presented every
+# after a read of 0000 at E0, so a dropped E1 read shows in every bit. Then
+# sleep with CLK running, then wake with the 1111 read presented every
 # cycle. In the unserved cycle E1 of wake, WE is held high with the
 # complement of another word, which must not be written.
 namespace eval cycles {
     variable sleep_word 21
+    variable sleep_before_word 23
     variable sleep_victim 42
     variable sleep_entry 3
     variable sleep_release 20
@@ -159,13 +176,15 @@ namespace eval cycles {
 
 proc cycles::sleep {} {
     variable sleep_word
+    variable sleep_before_word
     variable sleep_victim
     variable sleep_entry
     variable sleep_release
     set table [list [warmup]]
     for {set i 1} {$i < $sleep_release + 5} {incr i} {
         set asleep [expr {$i >= $sleep_entry && $i < $sleep_release}]
-        set cycle [dict create re 1 ra $sleep_word we 0 wa $sleep_victim d 0 sleep $asleep]
+        set address [expr {$i == $sleep_entry - 1 ? $sleep_before_word : $sleep_word}]
+        set cycle [dict create re 1 ra $address we 0 wa $sleep_victim d 0 sleep $asleep]
         if {$i == $sleep_release} {
             dict set cycle we 1
             dict set cycle d [expr {[lindex [sleep_preset] $sleep_victim] ^ 15}]

@@ -16,12 +16,12 @@ Xpower HDR_OFF CLAMP_IN CLAMP
 
 * stimulus
 * The group was selected in the previous cycle, so SL starts grounded and
-* RBL restored. At 1 ns the group under test is deselected, and RWL0 opens
-* 0.3 ns later. The lead is the enable margin alone, which is shorter than
-* the register and decoder copy that delays the read enable at ff. A second
+* RBL restored. The group under test is deselected just under 0.2 ns before
+* RWL0 opens (lead_ps, taken at the nets through VDDP/2 as in the macro),
+* and the macro must give at least 200 ps at ff (select_lead_ps). A second
 * column stays selected and reads the same row as a reference.
 Vrwl  rwl_in  0 PWL(0 0 1.3n 0 1.4n {vdd} 5.3n {vdd} 5.4n 0)
-Vslu  slu_in  0 PWL(0 {vdd} 1n {vdd} 1.1n 0)
+Vslu  slu_in  0 PWL(0 {vdd} 1.11n {vdd} 1.21n 0)
 Vpchu pchu_in 0 0
 Vsls  sls_in  0 {vdd}
 Vpchs pchs_in 0 PWL(0 0 1.3n 0 1.4n {vdd} 5.3n {vdd} 5.4n 0)
@@ -69,7 +69,7 @@ Xlds sos_b SOS VDDP 0 sg13g2_inv_1
 
 .option method=gear reltol=1e-4
 .tran 5p 5.8n
-.save v(RWL0) v(xdut.rbl) v(xdut.sl) v(xref.rbl) v(SOU) v(SOS) v(VDDP)
+.save v(RWL0) v(SLSELU) v(xdut.rbl) v(xdut.sl) v(xref.rbl) v(SOU) v(SOS) v(VDDP)
 
 .control
 run
@@ -106,12 +106,31 @@ if vddp_before < 0 or vddp_min < 0
   quit 1
 end
 
+* select lead at the nets, as the access bench takes it in the macro
+let vddp_start = -1
+meas tran vddp_start find v(VDDP) at=1n
+if vddp_start < 0
+  echo "droop: no VDDP start value"
+  quit 1
+end
+let half = vddp_start/2
+let select_fall = -1
+meas tran select_fall when v(SLSELU)=$&half fall=1
+let wordline_rise = -1
+meas tran wordline_rise when v(RWL0)=$&half rise=1
+if select_fall < 0 or wordline_rise < 0
+  echo "droop: no select or wordline edge"
+  quit 1
+end
+
 let unselected_mv = 1000*(rbl_before - rbl_min)
 let selected_fall_mv = 1000*(ref_before - ref_min)
 let vddp_drop_mv = 1000*(vddp_before - vddp_min)
 echo "unselected_mv = $&unselected_mv"
 echo "selected_fall_mv = $&selected_fall_mv"
 echo "vddp_drop_mv = $&vddp_drop_mv"
+let lead_ps = 1e12*(wordline_rise - select_fall)
+echo "lead_ps = $&lead_ps"
 quit 0
 .endc
 

@@ -274,6 +274,36 @@ Bench pin shorted to its source by the case of a name
    was the pin ``CLAMP_IN`` and drove the header block with no buffer
    between. Every bench source node is now named ``*_source``.
 
+Droop bench lead longer than the macro's
+   The droop bench deselected the sourceline 0.3 ns before RWL0 opened,
+   which no run of the macro had shown. The access bench now times the lead
+   at every read that follows a group change, from the old group's SLSEL
+   falling through VDDP/2 to the read row's RWL rising through it. At ff
+   1.32 V 85 C it gives 254 to 312 ps over seven group changes (direct run,
+   extracted column, inputs launched 0.2 ns after the edge), so the bench
+   assumed up to 46 ps more than the macro gives. The droop bench now
+   deselects the sourceline 191 to 198 ps before RWL0 opens, taken the same
+   way at its nets, and the ``select_lead_ps`` row holds the macro to at
+   least 200 ps at ff. Over the 30 mismatch samples at ff the droop is
+   now 12.20 to 13.01 mV, against 8.74 to 9.36 mV with the old lead.
+
+Entry read checked on an unchanged word
+   The sleep bench read the 1111 word at E0 as well as at E1, so a READY
+   that fell half a cycle early and dropped the E1 read left Q at 1111 and
+   ``entry_read_errors`` at 0. The read at E0 now takes word 23, which holds
+   0000, and both entry reads are checked, so a dropped E1 read shows in
+   every bit. The wake figure is still taken on the 1111 word.
+
+VDDP in sleep read below VSS
+   At sf 1.08 V 0 C the sleep bench printed a VDDP of -52 uV 5 ns before
+   release, and a row with a maximum fails a figure that meets it only by
+   being negative. The figure is now the largest distance of VDDP from VSS
+   over the last 100 ns before release, so it is never negative and never
+   smaller than the old one. Direct runs of the sleep bench (extracted
+   column) give 0.30 mV at sf, 0.52 mV at ff and 0.38 mV at ss, the last
+   with the inputs launched 0.2 ns after the edge, against the 0.1 V of
+   the ``vddp_sleep_v`` row.
+
 Cells half-written at ss (void)
    In the first ss pattern-0 half every 1111 word from word 47 on read back
    as 0000. That run had the array on the floating net described above.
@@ -281,6 +311,21 @@ Cells half-written at ss (void)
 
 Open failures
 -------------
+
+Address registers take the next address at tt and ff
+   With every input launched 50 ps after the clock edge, the access bench
+   reads 14 of 36 bits wrong at tt 1.2 V 27 C and at ff 1.32 V 85 C, and
+   Q is wrong in 2 bits of the cycle that serves no read (direct runs,
+   extracted column). The group selects show why. The RA4 register took
+   the next cycle's address at edges 1 and 9, and the RA5 register at
+   edge 2. Each time the input was rising, while the inputs that fell in
+   the same cycles were taken on time. The RE and WE steps of the last
+   cycle were taken on time, so Q did not move in the unserved cycle and
+   the victim word read back right. With the inputs launched 0.2 ns after
+   the edge the same bench reads every bit right at ff (2.09 ns) and at
+   ss 1.08 V 0 C (3.75 ns). So the address registers have almost no hold
+   time at tt and ff either, not only at ss, and the access and select-lead
+   figures in these notes come from the 0.2 ns runs until they get it.
 
 Whole-macro runs stop with "timestep too small"
    With every column extracted, the ss 1.08 V 0 C pattern-0 half stops with
