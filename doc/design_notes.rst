@@ -292,7 +292,10 @@ Entry read checked on an unchanged word
    that fell half a cycle early and dropped the E1 read left Q at 1111 and
    ``entry_read_errors`` at 0. The read at E0 now takes word 23, which holds
    0000, and both entry reads are checked, so a dropped E1 read shows in
-   every bit. The wake figure is still taken on the 1111 word.
+   every bit. The wake figure is still taken on the 1111 word. On a copy of
+   the macro whose sequencer drops READY at E0.5, the sleep bench at ff
+   1.32 V 85 C now gives 4 entry read errors, and every other sleep figure
+   still passes.
 
 VDDP in sleep read below VSS
    At sf 1.08 V 0 C the sleep bench printed a VDDP of -52 uV 5 ns before
@@ -302,7 +305,9 @@ VDDP in sleep read below VSS
    smaller than the old one. Direct runs of the sleep bench (extracted
    column) give 0.30 mV at sf, 0.52 mV at ff and 0.38 mV at ss, the last
    with the inputs launched 0.2 ns after the edge, against the 0.1 V of
-   the ``vddp_sleep_v`` row.
+   the ``vddp_sleep_v`` row. On a copy of the macro without the VDDP
+   pull-down, the sleep bench at ff gives 1.22 V, while the sleep current
+   (1.47 uA), retention and wake time still meet their rows.
 
 Cells half-written at ss (void)
    In the first ss pattern-0 half every 1111 word from word 47 on read back
