@@ -364,6 +364,44 @@ Cells half-written at ss (void)
    as 0000. That run had the array on the floating net described above.
    With the supply renamed the same half reads all 264 bits right.
 
+Current tolerance of the whole-macro runs
+   Three whole-macro runs stopped with "timestep too small" at instants
+   that repeat exactly, and each ran through with ``abstol`` at 1e-10 A
+   (see the open failure below for what the stop is). That tolerance is
+   now set for every run, 1e7 below the macro's largest currents. Before
+   taking it, the tt benches were run with both tolerances on one netlist
+   each (``signoff sim`` on copies of the configuration that differ only in
+   ``[spice] options``):
+
+   ====================================== =============== ===============
+   Figure at tt 1.2 V 27 C                 1e-12 A         1e-10 A
+   ====================================== =============== ===============
+   access, 0 C, ``t_clk_q_ns``             2.4699          2.4699
+   access, 85 C, ``t_clk_q_ns``            2.8027          2.8027
+   power, ``active_uw`` (32 cycles)        140.38          140.38
+   register, ``gap_ps``                    18.25           18.25
+   register, ``setup_ps``                  139.011         139.012
+   slice, ``read_margin_ps``               769.83          771.33
+   slice, ``write_margin_ps``              1893.4          1890.5
+   ====================================== =============== ===============
+
+   The access, power and register runs used the netlist of fd756cb with the
+   old 0.2 ns input launch, the slice run the netlist with the input
+   delays. The largest change is 0.19 %, in the slice's read margin, and
+   the access runs took 7,491 and 7,470 Newton iterations, so the setting
+   costs nothing.
+
+Power bench shortened to 16 cycles
+   The power bench ran 32 random cycles after four warm-up accesses, 38
+   cycles in all, and needed more than the 30 minutes it was given in CI.
+   On the tt run above the power of single cycles spreads with a standard
+   deviation of 14.8 uW about the mean of 140.38 uW, so a mean of 16 cycles
+   is good to about 3.7 uW (2.6 %), against a figure 20 uW over its limit.
+   The bench now runs the first 20 cycles of the same random sequence and
+   measures the last 16 of them, which gives 142.39 uW on that run
+   (+1.4 % against the 32-cycle figure), in 22.25 clock periods instead of
+   38.25.
+
 Open failures
 -------------
 

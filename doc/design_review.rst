@@ -5,8 +5,9 @@ The plan was reviewed before any design work by reviewers who saw only the
 requirements and the plan. Each finding below was worked out by hand for a
 concrete case. A second reading of the plan added findings S1 to S4, and a
 review of the first whole-macro netlists and their failing runs, rerun node
-by node, added R11 to R14. The
-table gives the failing case, its severity, the fix that is in the circuit
+by node, added R11 to R14. A review after the corners and the drawn column
+had landed measured the stops, the hold time, the select lead and the
+simulation cost on the landed netlist, and added R15 to R18. The table gives the failing case, its severity, the fix that is in the circuit
 and the run that covers it.
 
 .. list-table::
@@ -182,3 +183,57 @@ and the run that covers it.
        corners with the clocked devices near minimum).
      - ``register_function`` and ``register_phase_gap`` at the five
        corners; ``patterns`` at ff pattern 0
+   * - R15
+     - RA, WA and D reach the register masters directly, and RE and WE
+       through two small gates, while a master stays open until its phase
+       c1 falls three inverters behind CLK. At ss 1.08 V 0 C the access
+       bench reads 12 of 32 bits wrong with the inputs changing 0.05 to
+       0.15 ns after the clock edge, and the 1.0 V stretch failure is the
+       same race.
+     - serious
+     - Every input passes ``nlb_indelay`` (a minimum inverter into a
+       long-channel inverter) before its register, so the hold time at the
+       pins is negative at every corner and setup stays under 0.5 ns.
+     - ``input_hold`` at the five corners (register bench, address and
+       write-enable registers behind the macro's clock buffer); every
+       whole-macro bench launches its inputs 50 ps after the clock edge;
+       the access table steps WE beside a victim word and steps RE, and Q
+       must hold through the unserved cycle
+   * - R16
+     - The droop bench deselects the group's sourceline 0.3 ns before the
+       read wordline opens, while the macro gives 252 to 310 ps at ff
+       1.32 V 85 C, so the droop row was judged on a lead the macro never
+       shows.
+     - serious
+     - The droop bench now deselects about 195 ps ahead of the wordline,
+       shorter than the macro's worst lead, and prints the lead it used.
+     - ``select_lead_ps`` at ff 1.32 V 85 C, the worst over the access
+       bench's seven group changes, with a minimum of 200 ps; ``rbl_droop``
+       with 30 samples at that lead
+   * - R17
+     - Figures that guard R3, R4 and R5 gate nothing: without the VDDP
+       pull-down every gated row passes, a READY falling half a cycle early
+       is not seen because E0 and E1 read the same word, and the power
+       bench's wrong bits are only printed. Retention is judged only at ff.
+     - serious
+     - Project rows on those figures, and an E0 read of 0000 ahead of the
+       E1 read of 1111 in the sleep table. VDDP is taken as its largest
+       distance from VSS over the last 100 ns before release.
+     - ``vddp_sleep_v`` and ``entry_read_errors`` at ff and ss,
+       ``power_wrong_bits`` at tt, ``sleep_retention_sf`` at sf 1.08 V 0 C;
+       copies of the macro without the pull-down (1.22 V) and with READY
+       falling at E0.5 (4 errors) fail them
+   * - R18
+     - Whole-macro runs stop with "timestep too small" at instants that
+       repeat exactly (the sf 1.32 V 85 C sleep run at 26.55 ns, the ff
+       pattern-0 half at 622.0 ns, the 1.0 V pattern-0 half at 411.9 ns).
+     - serious for sign-off
+     - A current tolerance of 1e-10 A for every run, which moves no tt
+       figure of the access, power, register and slice benches by more
+       than 0.2 %. The stop itself is a Newton iteration that diverges across
+       register clock edges taken in one step (the PSP model has no voltage
+       limiting), and whose NaN iterate every retry then starts from. No
+       circuit or bench change removes it, so a maximum step longer than a
+       hundredth of the period is not taken.
+     - every whole-macro run of ``make check`` completes; the design notes
+       give the traced stop

@@ -117,12 +117,26 @@ edge of the delay chain, so the clock's low phase must outlast the chain.
 The macro accepts a clock that is high for 45 % to 55 % of the period at
 100 MHz. At ss 1.08 V 0 C the access bench reads every bit right with the
 clock high for 45 % and for 55 % of the period (3.74 and 3.75 ns access,
-extracted column, direct runs of the access bench on the final netlist).
-Every bench changes the inputs 0.2 ns after the clock edge, through a
-buffer, and no shorter input hold time has been checked. With 55 % on the
-schematic column, the chain had fallen
-1.85 ns before the next rising edge and the write pulse had ended 1.31 ns
-before it.
+extracted column, direct runs of the access bench before the input delay
+was added). With 55 % on the schematic column, the chain had fallen 1.85 ns
+before the next rising edge and the write pulse had ended 1.31 ns before it.
+
+Every input pin passes a short delay (`nlb_indelay`, a minimum inverter
+into a long-channel inverter) before its register, because a register
+master stays open until its first local clock phase falls, three inverters
+behind CLK. The inputs may therefore change at the clock edge itself:
+
+| Pin timing, at the pins, from the CLK edge | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Setup (ps) | 292 | 445 | 257 | 298 | 430 |
+| Hold (ps) | -171 | -194 | -174 | -160 | -252 |
+
+Both come from the register bench (`input_setup_ps`, `input_hold_ps`),
+which searches them on an address register and the write-enable register
+behind the macro's clock buffer and its load; the `input_hold` row holds the
+hold time to 50 ps at the five corners. Every whole-macro bench changes its
+inputs 50 ps after the clock edge at the pins, so each of their runs checks
+the hold too.
 
 Every register of the periphery latches through clocked inverters and makes
 three local clock phases, in which each clocked stack pairs a device that
@@ -149,7 +163,7 @@ costs nothing while asleep.
 
 The benches are plain ngspice decks in `benches/`, run by `signoff` at the
 corners of the locked limits. Every pin is driven by a standard-cell buffer
-from a PWL source with 100 ps edges, launched 200 ps after the rising edge,
+from a PWL source with 100 ps edges, launched 50 ps after the rising edge,
 and Q and READY each drive a standard-cell input. The pin sources and the
 array presets are written by `benches/stimulus.tcl` from the cycle tables
 in `benches/cycles.tcl` (`make stimulus`), and `benches/check.tcl` turns the
@@ -168,13 +182,13 @@ of the whole macro therefore do not run with `--schematic`.
 | Bench | Figures | What it runs |
 |---|---|---|
 | `patterns` | `bit_errors`, `bits_checked`, `clock_mhz` | whole macro, 68 cycles: `pattern` 0 presets the complement of the physical checkerboard and writes the checkerboard to words 0 to 63 while reading word i-1 in the same cycles, `pattern` 1 the reverse, then words of 0011 and 0101; a wordline or precharge release other than the addressed one counts as an error too |
-| `access` | `t_clk_q_ns` | whole macro: reads of row 15 walking the four groups with every Q bit changing, a write toggling every bit in the same cycles, then a read and write of one word in one cycle (must return the old word) and its read-back |
-| `droop` | `unselected_mv` | one column with its drivers and loads and the header block, first read after deselection, every cell of the read row storing 1 |
-| `register` | `errors`, `gap_ps`, `clk_q_ps`, `setup_ps`, `hold_ps` | one register with its clock and data buffers and its loads: captures with 0.3 ns of setup, D moved 0.2 ns after the edge, clears at each clock level, and the gap between the clock phases at both edges |
+| `access` | `t_clk_q_ns`, `select_lead_ps` | whole macro: reads of row 15 walking the four groups with every Q bit changing, a write toggling every bit in the same cycles, a read and write of one word in one cycle (must return the old word) and its read-back, then an unserved cycle whose address and data point at a victim word, and a step of RE and WE that reads the victim back; Q must hold through the unserved cycle. The select lead is the shortest time from the old group's SLSEL falling to the new read wordline rising, both through VDDP/2, over the seven group changes |
+| `droop` | `unselected_mv`, `lead_ps` | one column with its drivers and loads and the header block, first read after deselection about 195 ps ahead of the wordline (shorter than the macro's worst lead), every cell of the read row storing 1 |
+| `register` | `errors`, `gap_ps`, `clk_q_ps`, `setup_ps`, `hold_ps`, `input_setup_ps`, `input_hold_ps` | one register with its clock and data buffers and its loads: captures with 0.3 ns of setup, D moved 0.2 ns after the edge, clears at each clock level, and the gap between the clock phases at both edges; then setup and hold searched at the pins of an address register and the write-enable register, with their input delays, behind the macro's clock buffer and load |
 | `slice` | `read_margin_ps`, `write_margin_ps`, `errors` | one column group (four drawn columns) with the row decoders, write block, readout and header: a write flipping a whole word and a row-15 read of 1111 after a group change, for the mismatch rows |
 | `column` | `t_read_ns` | the drawn column alone (in its own configuration): far-cell read from RWL15 to SO |
-| `power` | `active_uw` | whole macro, 32 cycles of random addresses and data on both ports after four warm-up cycles |
-| `sleep` | `i_sleep_ua`, `bits_lost`, `t_wake_ns` | whole macro: a 1111 read at E1 checked at E2, sleep with CLK running, current over the last 100 ns before release, wake with the read presented every cycle and a write held in the unserved cycle, every storage node compared |
+| `power` | `active_uw`, `wrong_bits` | whole macro, 16 cycles of random addresses and data on both ports after four warm-up cycles, every read checked |
+| `sleep` | `i_sleep_ua`, `bits_lost`, `t_wake_ns`, `vddp_sleep_v`, `entry_read_errors` | whole macro: a 0000 read at E0 and a 1111 read at E1, both checked, sleep with CLK running, VDDP's largest distance from VSS over the last 100 ns before release, current over the last 100 ns before release, wake with the read presented every cycle and a write held in the unserved cycle, every storage node compared |
 | `sequencer` | `failures`, `reset_unknowns` | self-checking testbench and reset test of the RTL in Icarus |
 
 ## Layout
@@ -307,7 +321,7 @@ timepoint and still stopped, at 543.6 ns after 34 minutes. Neither is used.
 
 | Folder | Content |
 |---|---|
-| `spice/` | one block a file: `nlb_bitcell`, `nlb_column`, `nlb_array`, `nlb_dff`, `nlb_rowdec` (generated by `scripts/gen_rowdec.tcl`), `nlb_write`, `nlb_readout`, `nlb_power`, and the top `niplinebuffer` |
+| `spice/` | one block a file: `nlb_bitcell`, `nlb_column`, `nlb_array`, `nlb_dff`, `nlb_indelay`, `nlb_rowdec` (generated by `scripts/gen_rowdec.tcl`), `nlb_write`, `nlb_readout`, `nlb_power`, and the top `niplinebuffer` |
 | `layout/` | the Magic script of the drawn column and the script of its picture |
 | `rtl/`, `tb/` | sleep sequencer and its Icarus testbenches |
 | `scripts/` | synthesis of the sequencer to a SPICE netlist of kit cells (`make build` writes `build/seq/nlb_sleep_seq.sp`), and the expanded-netlist check of `make nets` |
