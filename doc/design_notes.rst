@@ -290,9 +290,8 @@ Whole-macro runs stop with "timestep too small"
    and its four cells finished flipping. A rerun stopped at the same step
    with the same iteration count, and so did a run with the Sparse solver
    in place of KLU (1.45 times slower), so pivoting is not the cause. The
-   step was cut to about 1e-22 s and Newton still failed, which points at a
-   device evaluation that gives no usable solution rather than at a fast
-   edge. With a 0.05 ns maximum step the half ran past 285 ns, at 1.6
+   step was cut to about 1e-22 s and Newton still failed, for the reason
+   given below. With a 0.05 ns maximum step the half ran past 285 ns, at 1.6
    times the CPU time, and with a 0.2 ns step it stopped later, at
    543.6 ns. Putting back any one old block (schematic columns, the old
    registers or the old wordline drivers) let the half run past 300 ns. On
@@ -306,18 +305,75 @@ Whole-macro runs stop with "timestep too small"
    pattern-0 half, which had passed with the lighter buffer, stops at
    622.0 ns instead. The stretch pattern-0 half at 1.0 V stops at 411.9 ns.
    The sleep bench at the crossed corner sf 1.32 V 85 C stops the same way
-   at 26.6 ns, which makes it the cheapest case to study (under 3 minutes).
-   A rerun that saved every node stopped at the same step. The last
-   accepted point is the fall of the sense enable into the four output
-   registers (sae from 1.32 to 0.84 V in one 0.1 ns step). Just before it,
-   the long-channel sense-delay nodes had overshot the rails (sd2 1.54 V,
-   sd3 -0.19 V, sd4 1.46 V), and the series-stack nodes inside the output
-   registers sat 0.1 to 0.2 V outside them (mn2 -0.18 V, sk_p 1.39 V). Every
-   kit device also carries an internal gate node, which is why the macro
-   solves about 14,600 equations. The same deck ran through with the Sparse
-   solver and with ``gmin`` at 1e-10, but any change to the run moves the
-   stop, so neither result shows a cause. The pattern rows stay listed with
-   their reason until the failing evaluation is found.
+   at 26.55 ns (schematic periphery, extracted column, ``method=gear klu``,
+   2.4 CPU minutes), which makes it the cheapest case to study. A debugger
+   breakpoint on ngspice's convergence test listed every unknown that
+   failed it, with its value and tolerance, and showed how the stop comes
+   about.
+
+   #. The last accepted point, 26.5517 ns, is the fall of the sense enable
+      into the four output registers (sae at 0.84 V and falling). The next
+      step is 0.1 ns. Its first linear solve puts sae at -1.17 V and the
+      master stack node mp2 of each output register at 4.66 V, and the
+      third puts the master node at 5.21 V. At the first convergence test
+      4,525 of the 14,620 unknowns fail, the worst by a factor of 1,400 to
+      1,800 (mn2 of each output register moves from -0.126 to 0.318 V
+      against a tolerance of 0.32 mV). For 14 iterations 20 to 44 register
+      nodes stay between 2 and 6 V, and the nodes that follow VDDP fail
+      with them.
+   #. The 18th solve sends Q0 to Q3 to 9.3 kV, and five iterations later
+      10,373 unknowns are NaN: every node not held by a source and every
+      internal gate and noise node of the PSP devices.
+   #. ngspice cuts the step, but every retry, from 12.5 ps down to
+      1.25e-22 s, starts from the NaN iterate, because the OSDI devices are
+      evaluated at the previous iterate and nothing puts the last accepted
+      solution back. ``xclk_driver.net1`` is named only because it is the
+      first NaN in the node order.
+
+   With the debugger putting the last converged solution back in place of
+   the NaN iterate, once, the same deck ran to its end at 262.5 ns (10 CPU
+   minutes) and read every bit back (0.0436 uA asleep, 22.07 ns to wake).
+   That run was patched in memory and gives no sign-off figure, but it
+   shows that nothing else in the circuit stops the run.
+
+   Iterates far outside the rails are common at register clock and data
+   edges, and nearly all of them converge. Before the stop, 13 timepoints
+   had an iterate above 2 V or below -0.6 V, all but two of them on nodes of
+   nlb_dff instances (the read-enable register at 15.46 ns took its D node
+   to 6.33 V and mn2 to -7.55 V), and each converged in 7 to 19 iterations. The readout block
+   alone (schematic, self-timed sense enable, the same options and 0.1 ns
+   maximum step, 200 ns, about 2,900 timepoints) shows the same at every
+   corner:
+
+   ================ ========================= ================
+   Corner           Timepoints with such an   Iterates (V)
+                    iterate
+   ================ ========================= ================
+   sf 1.32 V 85 C   130                       -5.2 to 10.8
+   ff 1.32 V 85 C   153                       -102 to 94
+   tt 1.2 V 27 C    119                       -10.4 to 11.3
+   ss 1.08 V 0 C    47                        -1.0 to 2.1
+   ================ ========================= ================
+
+   The first solve of a step that holds a sense-enable edge puts the local
+   clock phases one to three volts beyond the rails (sf, 52.95 ns: sae
+   2.06 V, c1 -0.91 V, c2 2.28 V, c3 -1.95 V). Both latch stacks then
+   conduct at once, and the slave and its stack nodes go to 6 to 9 V. The
+   kit's PSP model has no voltage limiting, so nothing holds such an
+   iterate back as a built-in MOSFET model would. At sf the count falls to
+   65 with a 0.05 ns maximum step and to none with 0.02 ns, at 3.5 times
+   the timepoints. It hardly moves with 1 fF on every stack node of the
+   register (103), 2 fF on each clock phase (111) or backward Euler (109).
+   In the whole macro a sense-enable driver at one half or 0.3 of its
+   width left 14 such timepoints before 26.55 ns against 13, and passed
+   26.55 ns only because its steps fell elsewhere.
+
+   So the stop does not come from one device, one node or the bench. It is
+   a Newton iteration that diverges across register edges
+   taken in one 0.1 ns step, followed by retries that start from its NaN.
+   A changed tolerance or end time only moves the steps, which is why each
+   of them moved or removed one stop. No fix in the circuit or the bench
+   has been found, and the pattern rows stay listed with their reason.
 
 Active power over the limit on the drawn column
    The clean-clone run of 95d60bf gave 196.8 uW at tt against the 120 uW
