@@ -334,7 +334,11 @@ Whole-macro runs stop with "timestep too small"
    the NaN iterate, once, the same deck ran to its end at 262.5 ns (10 CPU
    minutes) and read every bit back (0.0436 uA asleep, 22.07 ns to wake).
    That run was patched in memory and gives no sign-off figure, but it
-   shows that nothing else in the circuit stops the run.
+   shows that nothing else in the circuit stops the run. The ff 1.32 V
+   85 C pattern-0 half stops at 621.99 ns in the same way (38 CPU minutes).
+   The first test of its 0.1 ns step finds output register nodes at 10.6 V
+   and -7.8 V, and by the fourth iteration sn1 of one register is at
+   -1,768 V.
 
    Iterates far outside the rails are common at register clock and data
    edges, and nearly all of them converge. Before the stop, 13 timepoints
@@ -366,7 +370,11 @@ Whole-macro runs stop with "timestep too small"
    register (103), 2 fF on each clock phase (111) or backward Euler (109).
    In the whole macro a sense-enable driver at one half or 0.3 of its
    width left 14 such timepoints before 26.55 ns against 13, and passed
-   26.55 ns only because its steps fell elsewhere.
+   26.55 ns only because its steps fell elsewhere. The overshoots of the
+   long-channel sense-delay nodes (sd2 up to 1.6 V, sd3 down to -0.19 V)
+   and of the register stack nodes (about 0.2 V past the rails) are the
+   same with the 0.02 ns step, so they are real coupling through the gate
+   capacitance and not the cause.
 
    So the stop does not come from one device, one node or the bench. It is
    a Newton iteration that diverges across register edges
