@@ -519,7 +519,19 @@ Whole-macro runs stop with "timestep too small"
    taken in one 0.1 ns step, followed by retries that start from its NaN.
    A changed tolerance or end time only moves the steps, which is why each
    of them moved or removed one stop. No fix in the circuit or the bench
-   has been found, and the pattern rows stay listed with their reason.
+   has been found.
+
+   On the netlist with the input delays and with ``abstol`` at 1e-10 A for
+   every run, the ff 1.32 V 85 C pattern-0 half reads all 264 bits right,
+   but both 1.0 V, 50 MHz stretch halves stop the same way, pattern 1 at
+   623.9 ns and pattern 0 at 1311.9 ns (direct ``signoff sim`` runs). With
+   ``itl4=8`` added, pattern 1 stops at the same 623.904 ns, so the
+   iteration limit does not reach the divergence. The stretch halves take a
+   maximum step of a hundredth of their 20 ns period, twice that of the
+   100 MHz halves, which fits the finding above that a longer step leaves
+   more diverging iterates. For the same reason the maximum step of the
+   100 MHz runs stays at 0.1 ns, although a 0.25 or 0.5 ns step would save
+   5 to 8 % of a half; a longer step was not run on every half.
 
 Active power over the limit on the drawn column
    The clean-clone run of 95d60bf gave 196.8 uW at tt against the 120 uW
@@ -546,10 +558,13 @@ Active power over the limit on the drawn column
    the row decoder 38.5 uA and the rest of the readout 17.3 uA, so no
    single block holds the 17 uA still to be cut. The clock buffer was
    later put back to its old size for the input hold time (see Periphery),
-   and the power bench on that final netlist gives 140.4 uW. Meeting the
-   row needs structural changes, such
-   as fewer registers clocked every cycle or a lighter clock to them, and
-   these are not made yet.
+   and the power bench on that final netlist gives 140.4 uW. The input
+   delays added for the hold time cost about 3 uW more: the 16-cycle bench
+   gives 145.8 uW with them (a direct ``signoff sim ... power`` run on the
+   merged netlist), against 142.4 uW over the same 16 cycles without them.
+   Meeting the row needs structural changes, such as fewer registers
+   clocked every cycle or a lighter clock to them, and these are not made
+   yet.
 
 Register clock energy
    With D held, one register took 10.7 fC a cycle from VDDP at tt 1.2 V and
