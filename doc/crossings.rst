@@ -117,7 +117,7 @@ column ran from its extraction.
      - 888 ps
      - 2053 ps
      - 0
-     - stopped at 26.6 ns
+     - 0.046 uA, 0, 22.3 ns (rerun, see below)
    * - fs_1v08_0c
      - 0, 13.1 ps
      - 9.7 mV
@@ -140,18 +140,22 @@ column ran from its extraction.
      - 0
      - 0.589 uA, 0, 21.8 ns
 
-No block failed a check at the crossed corners, but one run gave no figure.
-The sleep bench at sf 1.32 V 85 C stopped with "timestep too small" at
-26.6 ns, during the warm-up, naming the bench clock buffer's inner node.
-It is the same failure as the stopped pattern halves in the design notes,
-and it passed with the lighter clock buffer in the first run (0.041 uA,
-0 bits lost, 22.1 ns). Every register captured right, with its phases
+No block failed a check at the crossed corners. In the run above, the sleep
+bench at sf 1.32 V 85 C stopped with "timestep too small" at 26.6 ns, during
+the warm-up, naming the bench clock buffer's inner node. It is the same
+failure as the stopped pattern halves in the design notes. It was run again
+(``signoff sim benches/crossings.toml sleep --corner sf_1v32_85c``) on the
+netlist with the input delays, the new sleep table and a current tolerance
+of 1e-10 A, and ran to its end: 0.046 uA asleep, no bit lost, 22.3 ns to
+wake, VDDP within 0.4 mV of VSS before release and both entry reads right.
+The other rows of the table were not run again on that netlist. Every
+register captured right, with its phases
 apart by 13.0 ps or more (ff 1.08 V 0 C and fs 1.08 V 0 C), the unselected
 bitline drooped 10.4 mV at most, the slice read 1111 right everywhere with
 the sense enable at least 634 ps after the last sense-inverter trip
 (ss 1.32 V 0 C, where the sense chain is fastest against the cells), every
 write ended at least 1729 ps after the cell flipped, and no stored bit
-changed through sleep and wake in the seven sleep runs that finished. The
+changed through sleep and wake in any sleep run. The
 worst sleep current there is 0.59 uA and the longest wake 23.7 ns, both
 inside the specification's limits.
 

@@ -530,8 +530,9 @@ Whole-macro runs stop with "timestep too small"
    maximum step of a hundredth of their 20 ns period, twice that of the
    100 MHz halves, which fits the finding above that a longer step leaves
    more diverging iterates. For the same reason the maximum step of the
-   100 MHz runs stays at 0.1 ns, although a 0.25 or 0.5 ns step would save
-   5 to 8 % of a half; a longer step was not run on every half.
+   100 MHz runs stays at 0.1 ns, although ten-cycle runs of the tt
+   pattern-0 half on the netlist of d4ab2da put the saving of a 0.25 or
+   0.5 ns step at 5 and 8 %. A longer step was not run on every half.
 
 Active power over the limit on the drawn column
    The clean-clone run of 95d60bf gave 196.8 uW at tt against the 120 uW
