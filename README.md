@@ -244,79 +244,86 @@ of the project, and each must make a passing check fail there.
 ## Results
 
 The figures below come from one `.ci/run` (`make check`) on a clean clone
-of commit e2d8d0d, unless a row says otherwise. Every column of the macro
+of commit f867a84, unless a row says otherwise. Every column of the macro
 ran from the extraction of the compact drawn column, and every other block
-is a schematic with estimated wire loads. That run ended with SIGNOFF OPEN
-(exit 0): everything that failed is in `signoff/pending`. The ff pattern-0
-half stopped with "timestep too small" at 622.0 ns, and the power bench was
-stopped by its 30-minute time-out, which is now 45 minutes. The active
-power below comes from a direct run of the same power deck on the final
-netlist (`signoff sim ... power --corner tt_1v20_27c`). The commits after
-e2d8d0d change that time-out, `signoff/pending` and the documents only.
+is a schematic with estimated wire loads. The column configuration ended
+SIGNOFF PASS. The macro configuration ended SIGNOFF FAIL, for one reason
+only: the tt pattern-0 half stopped with "timestep too small" at 342.3 ns,
+which left `function_tt` and the three pattern rows without a figure. Those
+rows are now in `signoff/pending` with that reason, so the same run ends
+SIGNOFF OPEN. The commits after f867a84 change `signoff/pending`, the
+wording of two rows and the documents only.
 
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
-| `function_tt` | 0 bit errors | 0 of 264 in each half | tt 1.2 V 27 C | met |
-| `patterns` | 0 bit errors | 0 of 264 in nine halves; ff pattern 0 stops at 622.0 ns | all five | open |
-| `patterns_bits` | 256 or more | 264 in nine halves | all five | open (ff pattern 0) |
-| `patterns_clock` | 100 MHz or more | 100 MHz in nine halves | all five | open (ff pattern 0) |
-| `read_access` | 5 ns | 3.75 ns at 0 C, 4.09 ns at 85 C | ss 1.08 V | met, extracted column |
-| `rbl_droop` | 100 mV | 9.36 mV, worst of 30 mismatch samples (8.74 mV the best) | ff 1.32 V 85 C | met, extracted column |
-| `active_power` | 120 uW | 140.4 uW, 1.40 pJ a cycle, 137.4 uW through the header (direct run on the final netlist; the clean-clone run timed out) | tt 1.2 V 27 C | missed, extracted column |
-| `sleep_current` | 2 uA | 0.59 uA with CLK running | ff 1.32 V 85 C | met |
+| `function_tt` | 0 bit errors | pattern 1 reads 0 of 264 wrong; pattern 0 stops at 342.3 ns | tt 1.2 V 27 C | open |
+| `patterns` | 0 bit errors | 0 of 264 in nine halves, ff pattern 0 among them; tt pattern 0 stops at 342.3 ns | all five | open |
+| `patterns_bits` | 256 or more | 264 in nine halves | all five | open (tt pattern 0) |
+| `patterns_clock` | 100 MHz or more | 100 MHz in nine halves | all five | open (tt pattern 0) |
+| `read_access` | 5 ns | 3.753 ns at 0 C, 4.078 ns at 85 C | ss 1.08 V | met, extracted column |
+| `rbl_droop` | 100 mV | 13.01 mV, worst of 30 mismatch samples (12.20 mV the best), with a 191 to 198 ps select lead | ff 1.32 V 85 C | met, extracted column |
+| `active_power` | 120 uW | 145.8 uW, 1.46 pJ a cycle, 16 random cycles | tt 1.2 V 27 C | missed, extracted column |
+| `sleep_current` | 2 uA | 0.588 uA with CLK running | ff 1.32 V 85 C | met |
 | `sleep_retention` | 0 bits | 0 of 256 storage nodes changed | ff 1.32 V 85 C | met |
-| `wake_time` | 30 ns | 23.4 ns | ss 1.08 V 0 C | met |
+| `wake_time` | 30 ns | 23.48 ns | ss 1.08 V 0 C | met |
+| `select_lead_ps` | 200 ps or more | 256.2 ps, shortest of seven group changes | ff 1.32 V 85 C | met, extracted column |
+| `vddp_sleep_v` | 0.1 V | 0.53 mV (ff), 0.39 mV (ss) | ff, ss | met |
+| `entry_read_errors` | 0 bits | 0, with 0000 read at E0 and 1111 at E1 | ff, ss | met |
+| `power_wrong_bits` | 0 bits | 0 | tt 1.2 V 27 C | met |
+| `sleep_retention_sf` | 0 bits | 0 of 256 | sf 1.08 V 0 C | met |
 | `register_function` | 0 errors | 0 at every corner | all five | met |
-| `register_phase_gap` | 0 ps or more | 15.5 ps (ff) to 32.9 ps (ss) | all five | met |
-| `read_path_margin` | 0 ps or more | 613 ps, worst of 30 samples at ss (sample 6) and 30 at sf | ss, sf 1.08 V 0 C | met, extracted columns |
-| `write_path_margin` | 0 ps or more | 1842 ps, worst of 60 samples (sf, sample 25) | ss, sf 1.08 V 0 C | met, extracted columns |
+| `register_phase_gap` | 0 ps or more | 15.8 ps (ff) to 32.9 ps (ss) | all five | met |
+| `input_hold` | 50 ps or less | -251.7 ps (fs) to -159.7 ps (sf) | all five | met |
+| `read_path_margin` | 0 ps or more | 614.6 ps, worst of 60 samples (ss, sample 6) | ss, sf 1.08 V 0 C | met, extracted columns |
+| `write_path_margin` | 0 ps or more | 1879 ps, worst of 60 samples (sf, sample 16) | ss, sf 1.08 V 0 C | met, extracted columns |
 | `read_path_errors` | 0 bits | 0 in all 60 samples | ss, sf 1.08 V 0 C | met |
 | `sequencer_bench` | 0 failures | 0 | RTL, Icarus | met |
 | `sequencer_reset` | 0 unknowns | 0 | RTL, Icarus | met |
 | `column_read` (column configuration) | 0.7 ns | 0.349 ns tt, 0.620 ns ss, 0.243 ns ff | drawn column alone | met, SIGNOFF PASS |
 | `model_access`, `flow_*` | | not built yet | | open |
-| `patterns_1v0` (stretch) | 0 bit errors | pattern 0 stops at 411.9 ns; pattern 1 reads 243 bits wrong and opens 130 wrong lines | ss 1.0 V 50 MHz | printed, missed |
+| `patterns_1v0` (stretch) | 0 bit errors | pattern 1 stops at 623.9 ns, pattern 0 at 1311.9 ns | ss 1.0 V 50 MHz | printed, no figure |
 | `read_energy` (stretch) | 0.3 pJ | model not built yet | | printed |
 
-Both planted faults were caught in that run: the column fault by LVS in the column configuration, and the register fault by `register_function`.
+Both planted faults were caught in that run: the column fault by LVS in the
+column configuration, and the register fault by `register_function` (its
+rerun at the five corners took 2.8 minutes of wall time).
 
 ## Simulation cost
 
-The macro has 4,193 devices in its expanded netlist (2,288 in the array,
-852 in the row decoders, 272 in the readout, 792 in the 22 registers, 232
-in the synthesised sequencer, counted with some overlap of blocks) and
-every column carries 738 extracted capacitors. Every run uses Gear with
-KLU, a maximum step of one hundredth of the period and a 2 ns transient for
-its operating point. The figures below come from the clean-clone run of
-e2d8d0d (ngspice `rusage all` in each log), with eight runs side by side
-and nothing else on the machine.
+The macro has 4,265 devices in its expanded netlist (`make nets`), 72 of
+them in the input delays, and every column carries 738 extracted
+capacitors. Every run uses Gear with KLU, a current tolerance of 1e-10 A,
+a maximum step of one hundredth of the period and a 2 ns transient for its
+operating point. The figures below come from the clean-clone run of
+f867a84 (ngspice `rusage all` in each log, or the times of the run files
+where a deck has no `rusage`), with up to eight runs side by side and
+nothing else on the machine. The last column gives the same runs in the
+clean-clone run of e2d8d0d, before this change.
 
-| Run | Wall time, one core each | Timepoints a cycle | Newton iterations a timepoint |
-|---|---|---|---|
-| pattern half, 100 MHz (nine complete) | 48.2 to 50.5 min | 137 to 153 | 4.3 to 4.8 |
-| pattern half, ff pattern 0 (stopped at 622.0 ns) | 44.3 min | | |
-| stretch half, 50 MHz, pattern 1 | 57.5 min | 149 | 5.1 |
-| stretch half, 50 MHz, pattern 0 (stopped at 411.9 ns) | 18.1 min | | |
-| access, ss, 11 cycles | 6.8 and 7.8 min | 132 to 134 | 4.4 to 4.6 |
-| power, tt, 38 cycles | stopped by the 30-minute time-out | | |
-| sleep, ss and ff, 26 cycles | 12.7 min each | 123 to 129 | 3.2 to 3.4 |
-| slice, 60 mismatch samples | 64.5 min in all, about 1 min each | | |
-| register, five corners | 5.9 min in all, and 4.8 min more for the planted fault | | |
-| droop, 30 samples | 6.4 min in all | | |
+| Run | CPU minutes | Timepoints a cycle | Newton iterations a timepoint | e2d8d0d |
+|---|---|---|---|---|
+| pattern halves, 100 MHz (nine complete) | 37.1 to 41.5 each, 347.3 in all | 151 to 173 | 4.4 to 4.8 | 48.2 to 50.5 each |
+| pattern half, tt pattern 0 (stopped at 342.3 ns) | 19.1 | | | |
+| stretch halves, 50 MHz (stopped at 623.9 and 1311.9 ns) | 19.0 and 40.6 | | | 57.5 (pattern 1) and 18.1 (stopped) |
+| access, ss 0 and 85 C, ff 85 C, 12 cycles | 6.8, 6.5, 6.4 | 149 to 167 | 4.1 to 4.6 | 6.8 and 7.8 (11 cycles) |
+| power, tt, 22 cycles | 14.0 | 171 | 4.7 | time-out at 30 (38 cycles) |
+| sleep, ss, ff and sf, 26 cycles | 9.0, 9.6, 9.5 | 131 to 138 | 3.2 to 3.4 | 12.7 each (ss and ff) |
+| slice, 60 mismatch samples | 50.4 in all | | | 64.5 |
+| register, five corners | 13.0, and 12.6 more for the planted fault | | | 5.9 and 4.8 |
+| droop, 30 samples | 6.7 in all | | | 6.4 |
 
-The runs add up to about 665 CPU-minutes, and the whole `.ci/run` used
-702 CPU-minutes of user time. `.ci/run` took 115.9 minutes on eight cores,
-against 120 for CI and the 90 that the macro's budget allows. The first
-wave of eight pattern halves holds the machine for 48 to 50 minutes, and
-the two stretch halves, which the locked order puts after every other
-pattern half, the access, droop, power and sleep runs, start only after
-it, at 51 and 56 minutes; the stretch pattern-1 half then sets the end.
-A profile of eight cycles at tt puts 87 % of the run time in device
-evaluation, so the cost follows the device count and the number of Newton
-iterations. A looser `abstol` (1e-11) and `vntol` (1e-5) changed the
-iteration count by less than 3 %. With a 0.2 ns maximum step at 100 MHz
-the ss pattern-0 half on the one-row column took 10.8 iterations a
-timepoint and still stopped, at 543.6 ns after 34 minutes. Neither is used.
+The runs add up to about 571 CPU-minutes (665 before), and `.ci/run` took
+79.0 minutes on eight cores, of which the macro's sign-off took 77.7 (115.9
+before, when the stretch halves started only after the first wave of
+pattern halves). The three stopped halves ended early; run to their ends
+they would add about 19 minutes of CPU to the tt half and about 60 to the
+two stretch halves, which at the head of the locked order would run beside
+the first wave. A profile of eight cycles at tt puts 87 % of the run time in
+device evaluation, so the cost follows the device count and the number of
+Newton iterations. The maximum step stays at a hundredth of the period,
+because a longer step leaves more diverging Newton iterates at the register
+edges (design notes, Whole-macro runs stop); ten-cycle runs put its saving
+at 5 to 8 % of a half.
 ## Files
 
 | Folder | Content |
