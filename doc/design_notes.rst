@@ -524,7 +524,12 @@ Whole-macro runs stop with "timestep too small"
    On the netlist with the input delays and with ``abstol`` at 1e-10 A for
    every run, the ff 1.32 V 85 C pattern-0 half reads all 264 bits right,
    but both 1.0 V, 50 MHz stretch halves stop the same way, pattern 1 at
-   623.9 ns and pattern 0 at 1311.9 ns (direct ``signoff sim`` runs). With
+   623.9 ns and pattern 0 at 1311.9 ns (direct ``signoff sim`` runs, and
+   the same instants in the clean-clone run of f867a84). In that clean-clone
+   run the tt 1.2 V 27 C pattern-0 half stopped too, at 342.3 ns, close to
+   the 342.4 ns at which the same half had stopped on the first whole-macro
+   netlist under the trapezoidal rule; the other nine halves at 100 MHz read
+   every bit right. So the pattern rows stay listed with that stop. With
    ``itl4=8`` added, pattern 1 stops at the same 623.904 ns, so the
    iteration limit does not reach the divergence. The stretch halves take a
    maximum step of a hundredth of their 20 ns period, twice that of the

@@ -235,5 +235,6 @@ and the run that covers it.
        limiting), and whose NaN iterate every retry then starts from. No
        circuit or bench change removes it, so a maximum step longer than a
        hundredth of the period is not taken.
-     - every whole-macro run of ``make check`` completes; the design notes
-       give the traced stop
+     - every whole-macro run of ``make check`` must complete, which is not
+       met yet: the tt pattern-0 half and both stretch halves still stop
+       (design notes, Whole-macro runs stop, with the traced stop)
