@@ -527,9 +527,11 @@ Whole-macro runs stop with "timestep too small"
    623.9 ns and pattern 0 at 1311.9 ns (direct ``signoff sim`` runs, and
    the same instants in the clean-clone run of f867a84). In that clean-clone
    run the tt 1.2 V 27 C pattern-0 half stopped too, at 342.3 ns, close to
-   the 342.4 ns at which the same half had stopped on the first whole-macro
-   netlist under the trapezoidal rule; the other nine halves at 100 MHz read
-   every bit right. So the pattern rows stay listed with that stop. With
+   the 342.4 ns at which the same half had stopped at a sense-enable edge
+   before the benches took Gear and a 0.1 ns step (see Runs stopped by
+   "timestep too small" at the sense-enable edge); the other nine halves at
+   100 MHz read every bit right. So the pattern rows stay listed with that
+   stop. With
    ``itl4=8`` added, pattern 1 stops at the same 623.904 ns, so the
    iteration limit does not reach the divergence. The stretch halves take a
    maximum step of a hundredth of their 20 ns period, twice that of the
