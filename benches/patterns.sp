@@ -23,7 +23,9 @@ Cw_ready ready_load 0 2f $ wire load
 * the half in use, for the checker
 Vpattern pattern_node 0 {pattern}
 
-.tran 100p {period_ns*69.25e-9} 0 {period_ns*0.01e-9}
+* A step longer than 0.1 ns lets Newton diverge across the register edges
+* often enough to stop the 50 MHz halves.
+.tran 100p {period_ns*69.25e-9} 0 {min(period_ns*0.01e-9, 0.1e-9)}
 
 .control
 save v(clk) v(clk_source) v(vpwr) v(pattern_node) v(q0) v(q1) v(q2) v(q3)

@@ -531,9 +531,19 @@ Whole-macro runs stop with "timestep too small"
    before the benches took Gear and a 0.1 ns step (see Runs stopped by
    "timestep too small" at the sense-enable edge); the other nine halves at
    100 MHz read every bit right. So the pattern rows stay listed with that
-   stop. With
+   stop.
+
+   The pattern deck's maximum step is now a hundredth of the period and at
+   most 0.1 ns, so the stretch halves take the step of the 100 MHz halves.
+   Both then ran to their ends and read all 264 bits right at 1.0 V and
+   50 MHz (direct ``signoff sim`` runs, 60 CPU-minutes each against about 40
+   for the stopped runs). The 100 MHz decks are unchanged by it: the tt
+   pattern-0 half on the new deck stops at the same 342.3 ns after the same
+   53,436 Newton iterations. The 1.0 V failures of earlier runs (243 and
+   244 wrong bits) were the input hold race, which the input delays
+   remove. With
    ``itl4=8`` added, pattern 1 stops at the same 623.904 ns, so the
-   iteration limit does not reach the divergence. The stretch halves take a
+   iteration limit does not reach the divergence. The stretch halves took a
    maximum step of a hundredth of their 20 ns period, twice that of the
    100 MHz halves, which fits the finding above that a longer step leaves
    more diverging iterates. For the same reason the maximum step of the

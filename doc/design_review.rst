@@ -198,7 +198,8 @@ and the run that covers it.
        write-enable registers behind the macro's clock buffer); every
        whole-macro bench launches its inputs 50 ps after the clock edge;
        the access table steps WE beside a victim word and steps RE, and Q
-       must hold through the unserved cycle
+       must hold through the unserved cycle; the 1.0 V stretch halves read
+       all 264 bits right
    * - R16
      - The droop bench deselects the group's sourceline 0.3 ns before the
        read wordline opens, while the macro gives 252 to 310 ps at ff
@@ -233,8 +234,9 @@ and the run that covers it.
        than 0.2 %. The stop itself is a Newton iteration that diverges across
        register clock edges taken in one step (the PSP model has no voltage
        limiting), and whose NaN iterate every retry then starts from. No
-       circuit or bench change removes it, so a maximum step longer than a
-       hundredth of the period is not taken.
+       circuit or bench change removes it, so no maximum step longer than
+       a hundredth of the period or than 0.1 ns is taken.
      - every whole-macro run of ``make check`` must complete, which is not
-       met yet: the tt pattern-0 half and both stretch halves still stop
-       (design notes, Whole-macro runs stop, with the traced stop)
+       met yet: the tt pattern-0 half still stops at 342.3 ns (design notes,
+       Whole-macro runs stop, with the traced stop); the stretch halves run
+       through with their maximum step held to 0.1 ns

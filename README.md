@@ -168,8 +168,9 @@ and Q and READY each drive a standard-cell input. The pin sources and the
 array presets are written by `benches/stimulus.tcl` from the cycle tables
 in `benches/cycles.tcl` (`make stimulus`), and `benches/check.tcl` turns the
 waveforms into figures. A run whose waveform is missing or cut short gives
-no figure. Every run uses Gear integration with the KLU solver and a
-maximum step of one hundredth of the clock period, and takes its operating
+no figure. Every run uses Gear integration with the KLU solver, a current
+tolerance of 1e-10 A and a maximum step of one hundredth of the clock period
+and at most 0.1 ns, and takes its operating
 point from a 2 ns transient; the design notes give the reasons. The
 parameter `duty` (0.5 by default) sets the share of the period for which
 CLK is high.
@@ -252,7 +253,13 @@ only: the tt pattern-0 half stopped with "timestep too small" at 342.3 ns,
 which left `function_tt` and the three pattern rows without a figure. Those
 rows are now in `signoff/pending` with that reason, so the same run ends
 SIGNOFF OPEN. The commits after f867a84 change `signoff/pending`, the
-wording of two rows and the documents only.
+wording of two rows, the documents and one deck line: the pattern deck's
+maximum step is now at most 0.1 ns, which leaves every 100 MHz half as it
+was and halves the step of the two 50 MHz stretch halves. Both stretch
+halves then ran to their ends (direct `signoff sim` runs on the final
+deck), and a rerun of the tt pattern-0 half on that deck stopped at the
+same 342.3 ns after the same 53,436 Newton iterations as in the clean-clone
+run.
 
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
@@ -281,7 +288,7 @@ wording of two rows and the documents only.
 | `sequencer_reset` | 0 unknowns | 0 | RTL, Icarus | met |
 | `column_read` (column configuration) | 0.7 ns | 0.349 ns tt, 0.620 ns ss, 0.243 ns ff | drawn column alone | met, SIGNOFF PASS |
 | `model_access`, `flow_*` | | not built yet | | open |
-| `patterns_1v0` (stretch) | 0 bit errors | pattern 1 stops at 623.9 ns, pattern 0 at 1311.9 ns | ss 1.0 V 50 MHz | printed, no figure |
+| `patterns_1v0` (stretch) | 0 bit errors | 0 of 264 in both halves with the 0.1 ns step (direct runs); with a 0.2 ns step in the clean-clone run, pattern 1 stopped at 623.9 ns and pattern 0 at 1311.9 ns | ss 1.0 V 50 MHz | met, printed |
 | `read_energy` (stretch) | 0.3 pJ | model not built yet | | printed |
 
 Both planted faults were caught in that run: the column fault by LVS in the
@@ -304,7 +311,8 @@ clean-clone run of e2d8d0d, before this change.
 |---|---|---|---|---|
 | pattern halves, 100 MHz (nine complete) | 37.1 to 41.5 each, 347.3 in all | 151 to 173 | 4.4 to 4.8 | 48.2 to 50.5 each |
 | pattern half, tt pattern 0 (stopped at 342.3 ns) | 19.1 | | | |
-| stretch halves, 50 MHz (stopped at 623.9 and 1311.9 ns) | 19.0 and 40.6 | | | 57.5 (pattern 1) and 18.1 (stopped) |
+| stretch halves, 50 MHz, 0.2 ns step (stopped at 623.9 and 1311.9 ns) | 19.0 and 40.6 | | | 57.5 (pattern 1) and 18.1 (stopped) |
+| stretch halves, 50 MHz, 0.1 ns step (direct runs, two to six runs side by side) | 60.3 and 59.7 | 244 | 3.6 | |
 | access, ss 0 and 85 C, ff 85 C, 12 cycles | 6.8, 6.5, 6.4 | 149 to 167 | 4.1 to 4.6 | 6.8 and 7.8 (11 cycles) |
 | power, tt, 22 cycles | 14.0 | 171 | 4.7 | time-out at 30 (38 cycles) |
 | sleep, ss, ff and sf, 26 cycles | 9.0, 9.6, 9.5 | 131 to 138 | 3.2 to 3.4 | 12.7 each (ss and ff) |
@@ -320,10 +328,13 @@ they would add about 19 minutes of CPU to the tt half and about 60 to the
 two stretch halves, which at the head of the locked order would run beside
 the first wave. A profile of eight cycles at tt puts 87 % of the run time in
 device evaluation, so the cost follows the device count and the number of
-Newton iterations. The maximum step stays at a hundredth of the period,
-because a longer step leaves more diverging Newton iterates at the register
-edges (design notes, Whole-macro runs stop); ten-cycle runs put its saving
-at 5 to 8 % of a half.
+Newton iterations. The maximum step stays at a hundredth of the period and
+at most 0.1 ns, because a longer step leaves more diverging Newton iterates
+at the register edges (design notes, Whole-macro runs stop); ten-cycle runs
+put the saving of a 0.25 or 0.5 ns step at 5 to 8 % of a half. The 0.1 ns
+step of the stretch halves adds about 60 CPU-minutes to the run above, and
+since they start first, beside the first wave of 100 MHz halves, `.ci/run`
+is expected to take about 85 to 90 minutes; that has not been measured.
 ## Files
 
 | Folder | Content |
