@@ -251,8 +251,8 @@ is a schematic with estimated wire loads. The column configuration ended
 SIGNOFF PASS. The macro configuration ended SIGNOFF FAIL, for one reason
 only: the tt pattern-0 half stopped with "timestep too small" at 342.3 ns,
 which left `function_tt` and the three pattern rows without a figure. Those
-rows are now in `signoff/pending` with that reason, so the same run ends
-SIGNOFF OPEN. The commits after f867a84 change `signoff/pending`, the
+rows are now in `signoff/pending` with that reason, so the same run should
+end SIGNOFF OPEN; the whole run was not repeated to show it. The commits after f867a84 change `signoff/pending`, the
 wording of two rows, the documents and one deck line: the pattern deck's
 maximum step is now at most 0.1 ns, which leaves every 100 MHz half as it
 was and halves the step of the two 50 MHz stretch halves. Both stretch
