@@ -71,9 +71,9 @@ The register, droop and slice figures come from ``make crossings`` with
 ``CROSS_BENCHES="register droop slice"`` on the netlist with the input
 delays, the droop bench's 191 to 198 ps select lead and a current tolerance
 of 1e-10 A (the netlist of the clean-clone run in the README). The sleep
-figures come from the earlier run on the netlist before the input delays,
-except at sf 1.32 V 85 C, where the sleep bench was run again on the new
-netlist. Every column ran from its extraction.
+figures come from ``make crossings`` with ``CROSS_BENCHES=sleep`` on the
+same netlist (be8a03f), all eight runs complete. Every column ran from its
+extraction.
 
 .. list-table::
    :header-rows: 1
@@ -91,78 +91,78 @@ netlist. Every column ran from its extraction.
      - 635 ps
      - 1732 ps
      - 0
-     - 0.092 uA, 0, 22.1 ns
+     - 0.094 uA, 0, 22.3 ns
    * - ss_1v08_85c
      - 0, 37.3 ps, -277 ps
      - 4.8 mV
      - 1062 ps
      - 3034 ps
      - 0
-     - 0.336 uA, 0, 23.7 ns
+     - 0.338 uA, 0, 23.8 ns
    * - ff_1v08_85c
      - 0, 17.3 ps, -223 ps
      - 8.3 mV
      - 1002 ps
      - 2317 ps
      - 0
-     - 0.494 uA, 0, 22.5 ns
+     - 0.497 uA, 0, 22.7 ns
    * - ff_1v08_0c
      - 0, 12.8 ps, -161 ps
      - 8.1 mV
      - 737 ps
      - 1729 ps
      - 0
-     - 0.086 uA, 0, 22.2 ns
+     - 0.088 uA, 0, 22.4 ns
    * - sf_1v32_85c
      - 0, 16.6 ps, -181 ps
      - 11.4 mV
      - 888 ps
      - 2053 ps
      - 0
-     - 0.046 uA, 0, 22.3 ns (new netlist)
+     - 0.046 uA, 0, 22.3 ns
    * - fs_1v08_0c
      - 0, 13.0 ps, -173 ps
      - 7.4 mV
      - 772 ps
      - 2046 ps
      - 0
-     - 0.323 uA, 0, 22.8 ns
+     - 0.325 uA, 0, 22.9 ns
    * - ss_1v08_0c_bcs
      - 0, 32.8 ps, -194 ps
      - 5.2 mV
      - 704 ps
      - 2358 ps
      - 0
-     - 0.317 uA, 0, 23.4 ns
+     - 0.319 uA, 0, 23.5 ns
    * - ff_1v32_85c_wcs
      - 0, 15.9 ps, -174 ps
      - 12.7 mV
      - 871 ps
      - 1927 ps
      - 0
-     - 0.589 uA, 0, 21.8 ns
+     - 0.592 uA, 0, 22.0 ns
 
-No block failed a check at the crossed corners. Every register captured
+On the current netlist no block failed a check at the crossed corners. Every register captured
 right, with its phases apart by 12.8 ps or more (ff 1.08 V 0 C) and a hold
 time at the pins of -146 ps or less (ss 1.32 V 0 C), the unselected bitline
 drooped 12.7 mV at most, the slice read 1111 right everywhere with the
 sense enable at least 635 ps after the last sense-inverter trip (ss 1.32 V
 0 C, where the sense chain is fastest against the cells), and every write
 ended at least 1729 ps after the cell flipped. No stored bit changed through
-sleep and wake in any sleep run. The worst sleep current there is 0.59 uA
-and the longest wake 23.7 ns, both inside the specification's limits.
+sleep and wake in any sleep run, VDDP was within 0.55 mV of VSS before each
+release, and both entry reads were right everywhere. The worst sleep
+current there is 0.59 uA (ff 1.32 V 85 C, worst-case passives) and the
+longest wake 23.8 ns (ss 1.08 V 85 C), both inside the specification's
+limits.
 
-In the earlier run the sleep bench at sf 1.32 V 85 C stopped with
-"timestep too small" at 26.6 ns, during the warm-up. It is the same failure
-as the stopped pattern halves in the design notes. Run again
-(``signoff sim benches/crossings.toml sleep --corner sf_1v32_85c``) on the
-netlist with the input delays, the new sleep table and the 1e-10 A current
-tolerance, it ran to its end: 0.046 uA asleep, no bit lost, 22.3 ns to
-wake, VDDP within 0.4 mV of VSS before release and both entry reads right.
-The other seven sleep runs were not repeated on that netlist.
+One run failed at a crossed corner. On the netlist before the input delays
+the sleep bench at sf 1.32 V 85 C stopped with "timestep too small" at
+26.6 ns, during the warm-up. It is the same failure as the stopped pattern
+halves in the design notes (Whole-macro runs stop). With the 1e-10 A current
+tolerance it runs to its end at every crossed corner.
 
 The smallest phase gap, 12.8 ps, is below the 15.8 ps of the locked
 corners, so the crossed corners are where the register's margin is
-thinnest. The sleep current at ss 0 C is lower at 1.32 V (0.092 uA) than at
-1.08 V (0.317 uA with best-case passives), where leakage alone would make it
+thinnest. The sleep current at ss 0 C is lower at 1.32 V (0.094 uA) than at
+1.08 V (0.319 uA with best-case passives), where leakage alone would make it
 higher. The cause has not been traced yet.
