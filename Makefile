@@ -77,7 +77,11 @@ crossings: build column
 	        --out build/crossings/$$bench -j $${JOBS:-4} || status=1; \
 	done; exit $${status:-0}
 
-model flow datasheet:
+# Sleep sequencer through the stock ORFS flow, work folders in build/flow
+flow:
+	tclsh scripts/flow_seq.tcl
+
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:
