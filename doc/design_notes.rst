@@ -143,6 +143,25 @@ Buffers inserted behind the header gate
    buffers, one of them after the HEADER_OFF gate. The two steps were
    swapped.
 
+Sequencer flow
+--------------
+
+Clock gate left off the supplies
+   With the gate marked dont_touch before the floorplan, as it must be to
+   keep the resizer from swapping it, the platform's power grid step warned
+   that ``clock_gate`` was skipped in global connections (ODB-0383). OpenROAD
+   does not connect the supply pins of a dont_touch instance, so the gate
+   would have had no VDD or VSS in the layout. The hook script now connects
+   VDD and VSS first and only then marks the gate, and its pins land on both
+   nets in the final database.
+
+Power grid wider than the core
+   With a core utilisation of 30 % the core was 34.56 um wide, and the
+   platform's grid stopped the floorplan with PDN-0185, because its TopMetal1
+   straps need more width. The die is now fixed at 100 x 100 um with a
+   65 um core, which holds the rings and one strap in each direction at 13 %
+   utilisation.
+
 Layout
 ------
 

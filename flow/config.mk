@@ -20,7 +20,7 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# The platform grid needs about 50 um of core width for its TopMetal straps
+# The platform grid stops with PDN-0185 on a core 35 um wide
 export DIE_AREA = 0 0 100 100
 export CORE_AREA = 17.5 17.5 82.5 82.5
 export PLACE_DENSITY = 0.6

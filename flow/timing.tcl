@@ -1,6 +1,4 @@
-# Sign-off timing of the routed sequencer at the slow and fast library corners
-# Run by scripts/flow_seq.tcl in openroad, with NLB_RESULTS, NLB_SDC, NLB_OUT,
-# SLOW_LIB and FAST_LIB in the environment.
+# Timing and antenna check of the routed sequencer, for scripts/flow_seq.tcl
 
 foreach name {NLB_RESULTS NLB_SDC NLB_OUT SLOW_LIB FAST_LIB} {
   if { ![info exists ::env($name)] } {

@@ -88,6 +88,7 @@ targets:
 | `make crossings` | runs the short benches once at the crossed corners of `benches/crossings.toml`, outside CI; the results are in the document Crossed corners |
 | `make test` | unit tests of the scripts and of the waveform checker |
 | `make stimulus` | rewrites the committed pin sources in `benches/stim/` |
+| `make flow` | takes the sleep sequencer through the stock ORFS flow, with every work folder in `build/flow`, and prints its routed figures |
 
 ## How it works
 
@@ -191,6 +192,7 @@ of the whole macro therefore do not run with `--schematic`.
 | `power` | `active_uw`, `wrong_bits` | whole macro, 16 cycles of random addresses and data on both ports after four warm-up cycles, every read checked |
 | `sleep` | `i_sleep_ua`, `bits_lost`, `t_wake_ns`, `vddp_sleep_v`, `entry_read_errors` | whole macro: a 0000 read at E0 and a 1111 read at E1, both checked, sleep with CLK running, VDDP's largest distance from VSS over the last 100 ns before release, current over the last 100 ns before release, wake with the read presented every cycle and a write held in the unserved cycle, every storage node compared |
 | `sequencer` | `failures`, `reset_unknowns` | self-checking testbench and reset test of the RTL in Icarus |
+| `flow` | `violations`, `slack_slow_ns`, `slack_fast_ns`, `derate_pct` | the sequencer through the ORFS flow, then static timing of the routed design (see Sequencer layout) |
 
 ## Layout
 
@@ -232,6 +234,44 @@ LVS, extraction and the `column` bench at tt, ss and ff), and every column
 of the macro runs from the same extraction. The picture is written by
 `layout/plot_column.py` (`make doc/nlb_column.png`).
 
+## Sequencer layout
+
+The sleep sequencer is placed and routed by the stock OpenROAD-flow-scripts
+flow of the kit (`$FLOW_HOME`, platform ihp-sg13g2, sg13g2_stdcell).
+`scripts/flow_seq.tcl` runs it with the design configuration in `flow/`
+and puts every work, result, report and log folder under `build/flow`,
+which it empties first, so nothing of the flow is kept in the repository.
+Yosys reads the RTL through read_slang and follows the two rules of
+`scripts/synth_seq.tcl`: no FSM recoding, and sg13g2_or2_1 kept for the
+clock gate alone. The gate is marked dont_touch before the floorplan, and
+the script fails unless the final netlist still holds exactly one
+sg13g2_or2_1, `clock_gate`, on CLK. The routed netlist has the same five
+registers and the same gate as the simulated one, but its own mapping of
+the next-state logic, the clock tree, port buffers and three hold delay
+cells (on SLEEP, RST_N and one next-state bit). The SPICE benches simulate
+the netlist of `scripts/synth_seq.tcl`, not the routed one.
+
+| Setting | Value |
+|---|---|
+| Die, core | 100 x 100 um, core 65 x 65 um (the platform grid needs the width) |
+| Repair corners | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, 0.1 ns setup and hold margin |
+| Clock tree | at most 8 sinks a cluster, buffers 100 um apart |
+| Tracks | 0.48 um in x and 0.42 um in y on Metal1 to Metal5, layer adjustment 0.3 |
+| Clock | 10 ns on CLK, 0.1 ns uncertainty |
+| SLEEP, RST_N | 0.05 to 2.0 ns after the rising edge, driven by sg13g2_buf_1 |
+| Outputs | 0 to 2.0 ns before the rising edge, 10 fF |
+
+After the flow, `flow/timing.tcl` loads the routed design in one OpenROAD
+session with both libraries, the committed `flow/constraint.sdc` and the
+parasitics that the flow extracted with OpenRCX. The SDC sets a derate of
+5 % early and late on cells and nets, and `derate_pct` is the smallest
+margin that the timer writes back (`write_sdc`), not the value in the SDC.
+Each slack figure is the worst of setup and hold over every path group at
+its corner, so it covers the recovery and removal checks of RST_N and the
+clock gating checks on the gate's enable as well. `violations` adds the
+detailed router's violations (its log and its DRC report must agree) to the
+nets that `check_antennas` finds on the routed design.
+
 ## Planted faults
 
 Each fault is a patch in `tests/faults/` that the sign-off applies to a copy
@@ -261,6 +301,15 @@ deck), and a rerun of the tt pattern-0 half on that deck stopped at the
 same 342.3 ns after the same 53,436 Newton iterations as in the clean-clone
 run.
 
+The four `flow_*` rows do not come from that run. They come from one
+direct run of the flow bench on commit 51f3c71 (`signoff sim
+signoff/niplinebuffer.toml flow --out build/flowsim`), which read all four
+figures and met every row. The flow and its timing took 91 s of wall time
+and 95 s of CPU time on one core of a machine shared with other runs. The
+slacks are static timing of the routed layout with the flow's own
+extraction, not a simulation. `make flow` in a clean clone of the same commit gave the same
+four figures in 132 s of wall time and 109 s of CPU time.
+
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
 | `function_tt` | 0 bit errors | pattern 1 reads 0 of 264 wrong; pattern 0 stops at 342.3 ns | tt 1.2 V 27 C | open |
@@ -287,7 +336,11 @@ run.
 | `sequencer_bench` | 0 failures | 0 | RTL, Icarus | met |
 | `sequencer_reset` | 0 unknowns | 0 | RTL, Icarus | met |
 | `column_read` (column configuration) | 0.7 ns | 0.349 ns tt, 0.620 ns ss, 0.243 ns ff | drawn column alone | met, SIGNOFF PASS |
-| `model_access`, `flow_*` | | not built yet | | open |
+| `model_access` | | not built yet | | open |
+| `flow_violations` | 0 | 0 (0 DRC, 0 antenna) | ORFS flow | met, routed |
+| `flow_slack_slow` | 0 ns or more | 0.3903 ns (hold, clk group) | slow library | met, routed, 5 % derate |
+| `flow_slack_fast` | 0 ns or more | 0.1028 ns (hold, clk group) | fast library | met, routed, 5 % derate |
+| `flow_derate` | 5 % or more | 5 % | both libraries | met |
 | `patterns_1v0` (stretch) | 0 bit errors | 0 of 264 in both halves with the 0.1 ns step (direct runs); with a 0.2 ns step in the clean-clone run, pattern 1 stopped at 623.9 ns and pattern 0 at 1311.9 ns | ss 1.0 V 50 MHz | met, printed |
 | `read_energy` (stretch) | 0.3 pJ | model not built yet | | printed |
 
@@ -335,6 +388,9 @@ put the saving of a 0.25 or 0.5 ns step at 5 to 8 % of a half. The 0.1 ns
 step of the stretch halves adds about 60 CPU-minutes to the run above, and
 since they start first, beside the first wave of 100 MHz halves, `.ci/run`
 is expected to take about 85 to 90 minutes; that has not been measured.
+The flow bench adds about 1.6 CPU-minutes on one core (95 s in the run of
+51f3c71 given under Results), and was not part of that estimate.
+
 ## Files
 
 | Folder | Content |
@@ -342,7 +398,8 @@ is expected to take about 85 to 90 minutes; that has not been measured.
 | `spice/` | one block a file: `nlb_bitcell`, `nlb_column`, `nlb_array`, `nlb_dff`, `nlb_indelay`, `nlb_rowdec` (generated by `scripts/gen_rowdec.tcl`), `nlb_write`, `nlb_readout`, `nlb_power`, and the top `niplinebuffer` |
 | `layout/` | the Magic script of the drawn column and the script of its picture |
 | `rtl/`, `tb/` | sleep sequencer and its Icarus testbenches |
-| `scripts/` | synthesis of the sequencer to a SPICE netlist of kit cells (`make build` writes `build/seq/nlb_sleep_seq.sp`), and the expanded-netlist check of `make nets` |
+| `scripts/` | synthesis of the sequencer to a SPICE netlist of kit cells (`make build` writes `build/seq/nlb_sleep_seq.sp`), the expanded-netlist check of `make nets`, and the flow script with its report readers |
+| `flow/` | ORFS design configuration, SDC, track and hook scripts of the sequencer, and its timing script |
 | `benches/` | ngspice decks, cycle tables, stimulus writer, waveform checker and the crossed corners |
 | `signoff/` | sign-off configurations of the macro and of the drawn column, the locked limits and the pending list |
 | `doc/` | design review, design notes, crossed corners and the column picture |
