@@ -272,6 +272,12 @@ clock gating checks on the gate's enable as well. `violations` adds the
 detailed router's violations (its log and its DRC report must agree) to the
 nets that `check_antennas` finds on the routed design.
 
+Note that OpenSTA takes the hold side of the gating check on the OR gate
+against the rising edge one period before the launching edge, so the
+gated-clock group reads about 10 ns of hold slack (10.317 ns at the fast
+corner). Against the launching edge the same path has 0.317 ns, which is
+still above the clk group's 0.1028 ns, so the figure does not change.
+
 ## Planted faults
 
 Each fault is a patch in `tests/faults/` that the sign-off applies to a copy
