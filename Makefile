@@ -77,7 +77,12 @@ crossings: build column
 	        --out build/crossings/$$bench -j $${JOBS:-4} || status=1; \
 	done; exit $${status:-0}
 
-model flow datasheet:
+# Datasheet and its plots from a finished sign-off run (make check first)
+DATASHEET_BUILD ?= build
+datasheet:
+	python3 scripts/datasheet.py $(DATASHEET_BUILD) --out doc
+
+model flow:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:

@@ -120,7 +120,9 @@ and the run that covers it.
      - serious
      - The clock hold is decoded only from rising-edge states entered one
        edge after the last falling-edge action, on wake, abort and reset.
-     - sequencer testbench checks every low phase of the gated clock
+     - sequencer testbench checks every low phase of the gated clock; the
+       planted fault ``sequencer_hold_from_ready`` decodes the hold from
+       READY and must fail it
    * - S4
      - The self-timed read is never simulated under mismatch, so a weak cell
        at sf could trip after the sense enable.

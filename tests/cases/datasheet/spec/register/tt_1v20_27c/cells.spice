@@ -1,0 +1,3 @@
+* test netlist
+.subckt nlb_dff d q
+.ends
