@@ -569,9 +569,10 @@ def write(sheet, out, plots=True):
         text += missing + [""]
 
     if pictures:
+        read_source = next(item["source"] for item in macro["summary"] if item["name"] == "read_access")
         text += ["## Plots", ""]
         text += [
-            f"The read plot is the access run at {access['where']} (extracted column), with the four Q bits "
+            f"The read plot is the access run at {access['where']} ({read_source}), with the four Q bits "
             "offset. The sleep plot is the sleep run at "
             f"{wake['where']}: VDDP collapses after entry and charges again as soon as SLEEP falls."
             f"{ready_note} The bar chart gives CLK to Q of every access run.",
