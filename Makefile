@@ -81,7 +81,12 @@ crossings: build column
 flow:
 	tclsh scripts/flow_seq.tcl
 
-model datasheet:
+# Datasheet and its plots from a finished sign-off run (make check first)
+DATASHEET_BUILD ?= build
+datasheet:
+	python3 scripts/datasheet.py $(DATASHEET_BUILD) --out doc
+
+model:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:
