@@ -570,6 +570,39 @@ Whole-macro runs stop with "timestep too small"
    pattern-0 half on the netlist of d4ab2da put the saving of a 0.25 or
    0.5 ns step at 5 and 8 %. A longer step was not run on every half.
 
+   A tighter charge tolerance was tried last, because the default
+   ``chgtol`` of 1e-14 C is several times the charge that a register node
+   swings (a few femtofarads at 1.2 V), so the truncation-error test hardly
+   limits the step on those nodes. Each run below took the tt 1.2 V 27 C
+   pattern-0 half of the clean-clone run of f867a84 unchanged, run directly
+   with ngspice up to 346 ns (``stop when``), which does not move its steps:
+   the run with the project's options stopped at the same 342.3195 ns.
+
+   ================== ================ ============ =================
+   ``chgtol``         342.3 ns         Timepoints   Newton iterations
+   ================== ================ ============ =================
+   1e-14 (default)    stops            5,860        26,997
+   3e-15              passes           8,333        35,144
+   1e-15              passes           11,059       42,025
+   ================== ================ ============ =================
+
+   The tighter tolerance takes more and shorter steps, and Newton then
+   needs 4.2 and 3.8 iterations a timepoint against 4.6, but the first
+   346 ns cost 30 and 56 % more iterations (the default run's count ends at
+   its stop and includes the retries there). Since device evaluation
+   is 87 % of the run time, that puts 150 to 280 CPU-minutes on the twelve
+   pattern halves and takes ``.ci/run`` past its 120 minutes, so neither
+   setting was taken. Both runs were stopped at 346 ns, so neither shows that
+   the rest of the half would run through.
+
+   That makes three recorded attempts on the stop: the current tolerance
+   (which removed the ff and sf stops but not this one), the input delays
+   with the 0.1 ns step of the stretch halves (which removed the two 1.0 V
+   stops), and the charge tolerance (which removes this stop, at a cost that
+   CI cannot carry). The tt pattern-0 half therefore stays listed with its
+   stop, and the tt pattern-1 half, which reads 264 of 264 bits right,
+   stays the best figure at that corner.
+
 Active power over the limit on the drawn column
    The clean-clone run of 95d60bf gave 196.8 uW at tt against the 120 uW
    limit (1.97 pJ a cycle), where the last schematic run gave 103.8 uW.

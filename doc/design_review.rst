@@ -239,6 +239,8 @@ and the run that covers it.
        circuit or bench change removes it, so no maximum step longer than
        a hundredth of the period or than 0.1 ns is taken.
      - every whole-macro run of ``make check`` must complete, which is not
-       met yet: the tt pattern-0 half still stops at 342.3 ns (design notes,
-       Whole-macro runs stop, with the traced stop); the stretch halves run
+       met: the tt pattern-0 half still stops at 342.3 ns (design notes,
+       Whole-macro runs stop, with the traced stop and three attempts); a
+       charge tolerance of 3e-15 C runs it past that instant at 30 % more
+       Newton iterations, more than CI can carry; the stretch halves run
        through with their maximum step held to 0.1 ns
