@@ -589,7 +589,9 @@ Whole-macro runs stop with "timestep too small"
    The tighter tolerance takes more and shorter steps, and Newton then
    needs 4.2 and 3.8 iterations a timepoint against 4.6, but the first
    346 ns cost 30 and 56 % more iterations (the default run's count ends at
-   its stop and includes the retries there). Since device evaluation
+   its stop and includes the retries there). With 1e-15 C and a 0.25 ns
+   maximum step the same 346 ns took 41,810 iterations, so a longer step in
+   the quiet part of the cycle does not win the cost back. Since device evaluation
    is 87 % of the run time, that puts 150 to 280 CPU-minutes on the twelve
    pattern halves and takes ``.ci/run`` past its 120 minutes, so neither
    setting was taken. Both runs were stopped at 346 ns, so neither shows that
