@@ -77,7 +77,16 @@ crossings: build column
 	        --out build/crossings/$$bench -j $${JOBS:-4} || status=1; \
 	done; exit $${status:-0}
 
-model flow datasheet:
+# Model bench at one corner: block runs fit the model, Icarus runs it on the
+# access run and the line traces, and a short macro run checks its access
+model: build
+	@test -f build/layout/nlb_column.mag || { echo "make model: run make column first" >&2; exit 2; }
+	@if ! echo " $(CORNERS) " | grep -q " $(CORNER) "; then \
+	    echo "unknown corner '$(CORNER)'; valid corners: $(CORNERS)" >&2; exit 2; fi
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model; status=$$?; \
+	grep -E '^[a-z_0-9]+ = ' build/model/spec/model/$(CORNER)/command.log; exit $$status
+
+flow datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:

@@ -197,19 +197,10 @@ proc check::select_leads {table waves edges} {
 }
 
 # CLK to the last Q bit crossing mid-supply, worst over every read whose
-# data changes; a changing bit without a crossing is an error. Any wrong
-# read bit, or a Q bit that moves in an unserved cycle, gives no figure.
-proc check::access {waves} {
-    set table [cycles::access]
-    set memory [cycles::access_preset]
-    set edges [edges $table $waves]
+# data changes, in seconds; a changing bit without a crossing is an error
+proc check::worst_access {table memory waves edges} {
     set times [waves::column $waves time]
     set half [expr {[lindex [waves::column $waves vpwr] 0] / 2.0}]
-    lassign [read_errors $table $memory 0 $waves $edges] wrong checked
-    lassign [held_errors $table $memory 0 $waves $edges] changed held
-    if {$wrong || $changed} {
-        error "$wrong of $checked bits read wrong and $changed of $held held bits changed, so no access time is given"
-    }
     set worst 0.0
     set measured 0
     set previous ""
@@ -236,6 +227,32 @@ proc check::access {waves} {
     if {!$measured} {
         error "no read changed Q"
     }
+    return $worst
+}
+
+# Worst access of a table and the bits it read, for the model bench; any
+# wrong read bit gives no figure
+proc check::access_of {table memory waves} {
+    set edges [edges $table $waves]
+    lassign [read_errors $table $memory 0 $waves $edges] wrong checked
+    if {$wrong} {
+        error "$wrong of $checked bits read wrong, so no access time is given"
+    }
+    return [list [worst_access $table $memory $waves $edges] $checked]
+}
+
+# Any wrong read bit, or a Q bit that moves in an unserved cycle, gives no
+# access figure
+proc check::access {waves} {
+    set table [cycles::access]
+    set memory [cycles::access_preset]
+    set edges [edges $table $waves]
+    lassign [read_errors $table $memory 0 $waves $edges] wrong checked
+    lassign [held_errors $table $memory 0 $waves $edges] changed held
+    if {$wrong || $changed} {
+        error "$wrong of $checked bits read wrong and $changed of $held held bits changed, so no access time is given"
+    }
+    set worst [worst_access $table $memory $waves $edges]
 
     set leads [select_leads $table $waves $edges]
     set figures [list t_clk_q_ns [expr {$worst * 1e9}] wrong_bits [expr {$wrong + $changed}] \

@@ -210,3 +210,56 @@ proc cycles::sleep_preset {} {
     lset memory $cycles::sleep_word 15
     return $memory
 }
+
+# Model characterisation on one column group: reads and writes of word 15
+# (row 15, group 0) one at a time and together, after an idle cycle. The
+# clock stops after the last cycle, and the deck then takes the leakage
+# awake, the sleep leakage and the wake.
+proc cycles::model_block {} {
+    set table [list [dict merge [defaults] {re 0 we 0}]]
+    lappend table [dict create re 0 ra 15 we 0 wa 15 d 0]
+    lappend table [dict create re 1 ra 15 we 0 wa 15 d 0]
+    lappend table [dict create re 0 ra 15 we 1 wa 15 d 0]
+    lappend table [dict create re 1 ra 15 we 0 wa 15 d 15]
+    lappend table [dict create re 0 ra 15 we 1 wa 15 d 15]
+    lappend table [dict create re 1 ra 15 we 1 wa 15 d 0]
+    lappend table [dict create re 1 ra 15 we 1 wa 15 d 15]
+    return $table
+}
+
+proc cycles::model_block_preset {} {
+    set memory [lrepeat $cycles::words 0]
+    lset memory 15 15
+    return $memory
+}
+
+# Cycle indices of the block table by what they measure. Q is unknown
+# before the first read, so its output delay is not taken.
+namespace eval cycles {
+    variable model_idle {1}
+    variable model_read {2 4}
+    variable model_write {3 5}
+    variable model_read_write {6 7}
+    variable model_first_read 2
+}
+
+# Short whole-macro access run for the model: reads of row 15 in three
+# groups, the second raising and the third lowering every Q bit, while a
+# write toggles word 16
+proc cycles::model_access {} {
+    set table [list [warmup]]
+    set data 15
+    foreach address {15 31 47} {
+        lappend table [dict create re 1 ra $address we 1 wa 16 d $data]
+        set data [expr {$data ^ 15}]
+    }
+    return $table
+}
+
+proc cycles::model_access_preset {} {
+    set memory [lrepeat $cycles::words 0]
+    foreach {address word} {15 0 31 15 47 0 16 0} {
+        lset memory $address $word
+    }
+    return $memory
+}

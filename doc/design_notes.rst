@@ -402,6 +402,33 @@ Power bench shortened to 16 cycles
    (+1.4 % against the 32-cycle figure), in 22.25 clock periods instead of
    38.25.
 
+Model
+-----
+
+Leakage taken before it had settled
+   The first block run of the model bench took the awake and sleep
+   currents over 5 ns windows a few periods after the clock stopped and
+   after the header turned off. At tt it gave 0.385 uA asleep against
+   0.040 uA awake, and the sleep current was still falling as about one
+   over time. The leakage now comes from its own run of the same circuit
+   with the clock stopped and a 1 ns maximum step, with windows of 100 ns
+   placed as in the sleep bench, which costs about 50 s of CPU at tt
+   against about 90 s for the shorter windows in the 0.1 ns block run.
+
+Model reads drifting off the trace
+   Played on the idle line trace, the model read 49,745 of 69,056 pixels
+   wrong. The testbench clock waited half a fitted period at a time, which
+   the 1 ps time precision rounded, while the cycle player placed each cycle
+   from time zero, so over 90,000 cycles the two drifted apart by several
+   periods. Every clock edge is now placed from time zero as well, and the
+   fitted period is rounded to 10 ps.
+
+Model decks started outside their run folder
+   The first model bench started ngspice in the project root, so the decks
+   wrote their tables there and did not read the run folder's ``.spiceinit``
+   (one thread, the kit's compiled models and the 2 ns operating-point
+   transient). ngspice is now started in the run folder.
+
 Open failures
 -------------
 

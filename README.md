@@ -86,7 +86,8 @@ targets:
 |---|---|
 | `make column` | draws `nlb_column` with Magic (`layout/nlb_column.tcl`), extracts it with LVS, and runs the kit's DRC |
 | `make crossings` | runs the short benches once at the crossed corners of `benches/crossings.toml`, outside CI; the results are in the document Crossed corners |
-| `make test` | unit tests of the scripts and of the waveform checker |
+| `make model` | fits the SystemVerilog model at `CORNER` (tt by default), runs it in Icarus and against a short run of the macro, and prints its figures; needs `make column` first |
+| `make test` | unit tests of the scripts, the waveform checker, the model's fits and the line trace |
 | `make stimulus` | rewrites the committed pin sources in `benches/stim/` |
 
 ## How it works
@@ -191,8 +192,70 @@ of the whole macro therefore do not run with `--schematic`.
 | `power` | `active_uw`, `wrong_bits` | whole macro, 16 cycles of random addresses and data on both ports after four warm-up cycles, every read checked |
 | `sleep` | `i_sleep_ua`, `bits_lost`, `t_wake_ns`, `vddp_sleep_v`, `entry_read_errors` | whole macro: a 0000 read at E0 and a 1111 read at E1, both checked, sleep with CLK running, VDDP's largest distance from VSS over the last 100 ns before release, current over the last 100 ns before release, wake with the read presented every cycle and a write held in the unserved cycle, every storage node compared |
 | `sequencer` | `failures`, `reset_unknowns` | self-checking testbench and reset test of the RTL in Icarus |
+| `model` | `access_error_pct`, `e_read_pj`, `read_margin_ps`, line-trace figures, `fit_*` | command bench (`benches/model.tcl`): the block and leakage runs that fit the model, the model in Icarus, and a three-read run of the whole macro; see Model below |
 
-## Layout
+## Model
+
+`model/niplinebuffer.sv` is a real-number model of the macro with the pins
+of the top. It stores and returns data, takes accesses only while READY is
+high and the clamps are off, and instantiates the sleep sequencer RTL, so
+entry and wake follow the sequencer's own edges. A read returns the word as
+it stood at the rising edge, and each Q bit changes after
+
+    t_access = t_clock + t_enable + max(t_sense, t_wordline + t_bitline) + t_output
+
+where the output delay is taken for a rising or a falling bit. The output
+register is clocked by the sense enable, so the wordline and bitline path
+only matters when it comes later than the sense enable, and the register
+then takes the old level: the model counts such a read as late and returns
+X. A read served while VDDP is still charging waits for it.
+
+Every cycle with the header on costs `e_idle`, plus `e_read` for a read and
+`e_write` for a write. A cycle with the header off costs the sleep current
+over its length, and every wake costs `e_wake`, mostly the recharge of the
+VDDP decoupling. A gap between edges longer than the period costs the awake
+leakage.
+
+| Parameter | Meaning | Taken from |
+|---|---|---|
+| `t_clock` | CLK pin to CKB, both through half their supply | block run, worst read |
+| `t_enable` | CKB to REN | block run, worst read |
+| `t_sense` | REN to the sense enable | block run, worst read |
+| `t_wordline` | REN to RWL15 | block run, worst read |
+| `t_bitline` | RWL15 to the last mux output of a 1111 read | block run, worst read |
+| `t_output_rise`, `t_output_fall` | sense enable to the last Q bit crossing half of VPWR | block run, worst read |
+| `t_vddp` | header gate released to VDDP at 95 % of the supply | leakage run |
+| `e_idle` | supply energy of a cycle with no access | block run |
+| `e_read`, `e_write` | energy of a read-only or write-only cycle over `e_idle`, mean of a 1111 and a 0000 word, every Q bit changing | block run |
+| `e_wake` | energy over the 15 ns after release, less the awake leakage | leakage run |
+| `i_awake`, `i_sleep` | supply current with the clock stopped, awake and asleep, each over 100 ns | leakage run |
+
+The model bench runs three ngspice decks at the corner in force, all on the
+netlist that signoff gives the bench. The block run (`benches/model_block.sp`)
+is one column group of four drawn columns with the row decoders, write
+block, readout and header, in the structure of the slice bench, and serves
+an idle cycle, reads and writes of word 15 one at a time and then together.
+The leakage run (`benches/model_leakage.sp`) holds the same circuit with the
+clock stopped for 200 ns, then puts it to sleep for 170 ns as the sequencer
+would, and wakes it. In both runs the four columns take VPWR from their own
+source, and the current of the twelve columns left out is counted at that of
+the four present. The third deck (`benches/model_access.sp`) is the whole
+macro reading word 15, then 31 (every Q bit rising) and 47 (every bit
+falling) while writing word 16. The model plays the same cycles in Icarus,
+and `access_error_pct` is the distance of its worst access from that of the
+transistors. `read_margin_ps` is `t_sense - t_wordline - t_bitline`.
+
+The model then plays a synthetic image-line trace (`model/trace.tcl`): a
+frame of 45 lines of vertical blanking and 1,080 active lines of 64 pixels,
+each followed by 16 cycles of horizontal blanking. Every active cycle reads
+the pixel of the previous line and writes the new one at the same address,
+and the model checks every read of lines 1 to 1079 against the pixel written
+one line earlier. Horizontal blanking is spent awake and idle. The trace is
+played twice, with the vertical blanking awake and idle and then asleep (SLEEP
+is raised for all of it but the last two cycles, which the wake needs). The
+bench prints the energy per line, the average power at 100 MHz and the share
+of cycles spent asleep for each.
+
 
 The read column `nlb_column` is drawn by `layout/nlb_column.tcl`, a Magic
 script that places the kit's device generators and draws every wire
@@ -241,6 +304,7 @@ of the project, and each must make a passing check fail there.
 |---|---|---|
 | `register_qb_from_slave` | the register's QB inverter takes the slave node instead of Q, so QB follows Q | `register_function` at the five corners (macro configuration) |
 | `column_label_mirror` | the wordline ports of the mirrored bit cells are labelled from the wrong cell edge, so the odd wordlines land between the tracks of the cell below | LVS of the drawn column (column configuration) |
+| `sense_delay_short` | two of the three long-channel stages of the sense-enable chain are left out, so the sense enable comes before the bitline of a 1 has tripped | `model_read_margin` at tt, ss and ff (the model's read margin goes negative) |
 
 ## Results
 
@@ -342,6 +406,7 @@ is expected to take about 85 to 90 minutes; that has not been measured.
 | `spice/` | one block a file: `nlb_bitcell`, `nlb_column`, `nlb_array`, `nlb_dff`, `nlb_indelay`, `nlb_rowdec` (generated by `scripts/gen_rowdec.tcl`), `nlb_write`, `nlb_readout`, `nlb_power`, and the top `niplinebuffer` |
 | `layout/` | the Magic script of the drawn column and the script of its picture |
 | `rtl/`, `tb/` | sleep sequencer and its Icarus testbenches |
+| `model/` | real-number model of the macro, its cycle player and the line-trace writer |
 | `scripts/` | synthesis of the sequencer to a SPICE netlist of kit cells (`make build` writes `build/seq/nlb_sleep_seq.sp`), and the expanded-netlist check of `make nets` |
 | `benches/` | ngspice decks, cycle tables, stimulus writer, waveform checker and the crossed corners |
 | `signoff/` | sign-off configurations of the macro and of the drawn column, the locked limits and the pending list |
