@@ -72,13 +72,11 @@ proc fit::worst {dictionary key value} {
     return $dictionary
 }
 
-# Stage delays of every read, worst over the reads, in seconds. reads is a
-# list of cycle index, word read and word held on Q before it. The clock is
-# taken at the pin, CKB, REN, RWL15, the sense enable and the mux outputs
-# through half of VDDP at the edge, and Q through half of VPWR.
+# Stage delays of the read path, worst over the reads, in seconds. reads is
+# a list of cycle index, word read and word held on Q before it. The clock
+# is taken at the pin, CKB, REN, RWL15, the sense enable and the mux outputs
+# through half of VDDP at the edge.
 proc fit::read_delays {waves edges reads} {
-    set times [waves::column $waves time]
-    set supply [lindex [waves::column $waves vpwr] 0]
     set period [waves::period $edges]
     set delays [dict create]
     foreach {index word before} $reads {
@@ -101,6 +99,30 @@ proc fit::read_delays {waves edges reads} {
                     set mux_last $mux
                 }
             }
+        }
+        if {$mux_last ne ""} {
+            set delays [worst $delays t_bitline [expr {$mux_last - $rwl}]]
+        }
+    }
+    foreach key {t_clock t_enable t_sense t_wordline t_bitline} {
+        if {![dict exists $delays $key]} {
+            error "no read gives $key"
+        }
+    }
+    return $delays
+}
+
+# Sense enable to the last Q bit crossing half of VPWR, worst over the reads
+# for rising and for falling bits, in seconds
+proc fit::output_delays {waves edges reads} {
+    set supply [lindex [waves::column $waves vpwr] 0]
+    set period [waves::period $edges]
+    set delays [dict create]
+    foreach {index word before} $reads {
+        set edge [lindex $edges $index]
+        set stop [expr {$edge + $period}]
+        set sae [first $waves xreadout.sae rise [half $waves vddp $edge] $edge $stop]
+        for {set bit 0} {$bit < 4} {incr bit} {
             set now [expr {($word >> $bit) & 1}]
             if {$now != (($before >> $bit) & 1)} {
                 set direction [expr {$now ? "rise" : "fall"}]
@@ -108,11 +130,8 @@ proc fit::read_delays {waves edges reads} {
                 set delays [worst $delays t_output_$direction [expr {$q - $sae}]]
             }
         }
-        if {$mux_last ne ""} {
-            set delays [worst $delays t_bitline [expr {$mux_last - $rwl}]]
-        }
     }
-    foreach key {t_clock t_enable t_sense t_wordline t_bitline t_output_rise t_output_fall} {
+    foreach key {t_output_rise t_output_fall} {
         if {![dict exists $delays $key]} {
             error "no read gives $key"
         }
@@ -188,12 +207,13 @@ proc fit::block_delays {waves} {
         lappend reads $index $word $held
         set held $word
     }
-    return [list $edges [read_delays $waves $edges $reads]]
+    return [list $edges $reads [read_delays $waves $edges $reads]]
 }
 
 # Every model parameter from the block and leakage runs, in ns, pJ and uA
 proc fit::parameters {waves leakage} {
-    lassign [block_delays $waves] edges delays
+    lassign [block_delays $waves] edges reads delays
+    set delays [dict merge $delays [output_delays $waves $edges $reads]]
     set period [waves::period $edges]
     set supply [lindex [waves::column $waves vpwr] 0]
 
@@ -484,7 +504,7 @@ proc model::main {} {
     # The access equation holds only while the sense enable comes after the
     # bitline. Otherwise the model reads wrong, so the margin is the last
     # figure and neither the model nor the macro is run further.
-    lassign [fit::block_delays $waves] edges delays
+    lassign [fit::block_delays $waves] edges reads delays
     set margin [expr {1e12 * ([dict get $delays t_sense] - [dict get $delays t_wordline] - [dict get $delays t_bitline])}]
     puts "read_margin_ps = $margin"
     if {$margin < 0} {

@@ -67,7 +67,8 @@ proc near {value expected} {
 }
 
 test model-delays-known {stage delays of two reads, worst of each stage} -body {
-    set delays [fit::read_delays [two_reads] {10e-9 20e-9 30e-9} {0 15 0 1 0 15}]
+    set delays [dict merge [fit::read_delays [two_reads] {10e-9 20e-9 30e-9} {0 15 0 1 0 15}] \
+        [fit::output_delays [two_reads] {10e-9 20e-9 30e-9} {0 15 0 1 0 15}]]
     set result {}
     foreach {key expected} {t_clock 0.25e-9 t_enable 0.6e-9 t_sense 1.1e-9 t_wordline 0.35e-9
             t_bitline 0.45e-9 t_output_rise 0.5e-9 t_output_fall 0.46e-9} {
@@ -87,7 +88,7 @@ test model-delays-missing {a missing sense enable gives no figure} -body {
 } -returnCodes error -result {waveform has no column xreadout.sae}
 
 test model-delays-no-crossing {a Q bit that never changes gives no figure} -body {
-    fit::read_delays [two_reads] {10e-9 20e-9 30e-9} {0 0 15}
+    fit::output_delays [two_reads] {10e-9 20e-9 30e-9} {0 0 15}
 } -returnCodes error -match glob -result {q0 does not fall*}
 
 test model-energy-known {charge of both supplies over 10 ns} -body {
