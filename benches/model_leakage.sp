@@ -13,6 +13,9 @@ Vbench bench_vdd 0 {vdd}
 * pins held, sequencer outputs and array contents, written by benches/model.tcl
 .include model_leakage.inc
 
+* VDDP preset to the supply, as after a long awake period
+.ic v(VDDP)={vdd}
+
 * periphery
 Xpower HDR_OFF CLAMP_IN CLAMP
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
@@ -152,7 +155,7 @@ Cw_q3 q3_load 0 2f $ wire load
 
 * Nothing switches but the sleep entry and the wake, so the maximum step is
 * long and the leakage windows are as long as those of the sleep bench.
-.tran 1n {stop_ns*1e-9} 0 1n
+.tran 1n {stop_ns*1e-9} 0 0.5n
 
 .control
 save v(VDDP) v(HDR_OFF) v(vpwr) i(vpwr) i(vcolumns)

@@ -412,8 +412,15 @@ Leakage taken before it had settled
    0.040 uA awake, and the sleep current was still falling as about one
    over time. The leakage now comes from its own run of the same circuit
    with the clock stopped and a 1 ns maximum step, with windows of 100 ns
-   placed as in the sleep bench, which costs about 50 s of CPU at tt
-   against about 90 s for the shorter windows in the 0.1 ns block run.
+   placed as in the sleep bench.
+
+Leakage run stopped at ss
+   With a 1 ns maximum step and VDDP left as the 2 ns operating-point
+   transient had it, the leakage run at ss 1.08 V 0 C stopped with
+   "timestep too small" at 0.94 ns, while VDDP was still settling. VDDP is
+   now preset to the supply, as in the droop and register benches, and the
+   maximum step is 0.5 ns. A direct run of the ss deck then ran through in
+   57 s of CPU.
 
 Model reads drifting off the trace
    Played on the idle line trace, the model read 49,745 of 69,056 pixels
