@@ -87,7 +87,8 @@ and the run that covers it.
      - Stretch read energy is about twice its 0.3 pJ target.
      - minor
      - None yet; the model reports the row with its figure.
-     - model bench, not built yet (listed as pending)
+     - ``e_read_pj`` of the model bench at tt, the energy of a cycle that
+       reads and does not write, clock included (0.84 pJ, printed unmet)
    * - R10
      - Sequencer outputs could change inside the hold window of the
        periphery registers, and a pin landing on a diffusion would power a

@@ -256,6 +256,52 @@ is raised for all of it but the last two cycles, which the wake needs). The
 bench prints the energy per line, the average power at 100 MHz and the share
 of cycles spent asleep for each.
 
+The table gives one run of the model bench at each corner (direct
+`signoff sim ... model --corner NAME` runs on commit ee664b2, three runs
+side by side). The read access and the wake time come from the model, the
+transistor access from the whole macro with the extracted column, and every
+parameter from block runs with the extracted column and schematic
+periphery.
+
+| Figure | tt 1.2 V 27 C | ss 1.08 V 0 C | ff 1.32 V 85 C |
+|---|---|---|---|
+| Read access, model | 2.551 ns | 3.723 ns | 2.061 ns |
+| Read access, transistors | 2.546 ns | 3.766 ns | 2.062 ns |
+| `access_error_pct` | 0.18 % | 1.14 % | 0.05 % |
+| `read_margin_ps` | 634 ps | 468 ps | 776 ps |
+| Wake, model (`t_wake_ns`) | 22.46 ns | 23.57 ns | 21.99 ns |
+| `t_clock`, `t_enable`, `t_sense` | 0.138, 0.596, 1.463 ns | 0.209, 0.942, 1.894 ns | 0.100, 0.437, 1.348 ns |
+| `t_wordline`, `t_bitline` | 0.321, 0.509 ns | 0.526, 0.900 ns | 0.227, 0.345 ns |
+| `t_output_rise`, `t_output_fall` | 0.310, 0.355 ns | 0.579, 0.678 ns | 0.159, 0.177 ns |
+| `t_vddp` | 2.39 ns | 4.29 ns | 1.66 ns |
+| `e_idle`, `e_read`, `e_write` | 0.394, 0.445, 0.324 pJ | 0.305, 0.342, 0.250 pJ | 0.538, 0.594, 0.409 pJ |
+| Read and write in one cycle, over `e_idle` | 0.827 pJ | 0.647 pJ | 1.060 pJ |
+| `e_wake` | 8.84 pJ | 7.51 pJ | 10.11 pJ |
+| `i_awake`, `i_sleep` | 0.024, 0.051 uA | 0.005, 0.042 uA | 1.006, 0.392 uA |
+| `e_read_pj` (read-only cycle, clock included) | 0.839 pJ | 0.648 pJ | 1.132 pJ |
+| Line energy, vertical blanking idle / asleep | 78.8 / 77.5 pJ | 60.8 / 59.9 pJ | 104.7 / 103.0 pJ |
+| Power at 100 MHz, idle / asleep | 98.5 / 96.9 uW | 76.0 / 74.8 uW | 130.8 / 128.7 uW |
+| Cycles asleep (sleep trace) | 3.99 % | 3.99 % | 3.99 % |
+| CPU minutes of the bench | 7.7 | 6.2 | 8.1 |
+
+Every pixel of lines 1 to 1079 read back right in both traces at every
+corner (69,056 reads each). Sleeping through the vertical blanking saves
+only 1.6 % at tt. Each idle cycle costs 0.39 pJ, mostly the clock and the
+registers, so the 3,594 sleeping cycles save about 1.4 nJ and the wake
+costs 8.8 pJ of it back, while the blanking is only 4 % of the frame.
+
+A read and a write in one cycle cost 0.06 to 0.08 pJ more than the sum of
+`e_read` and `e_write`, and the model prices them as that sum. The block
+run holds the address at word 15, so the model prices none of the energy
+that address changes take in the registers, decoders and sourcelines. At tt
+it gives 1.16 pJ for a cycle that reads and writes, against the 1.46 pJ a
+cycle of the power bench on random addresses and data. The leakage of the
+twelve columns left out is counted only on VPWR, and the sequencer is not
+in the block runs, so `i_sleep` at ff (0.392 uA) is below the 0.588 uA of
+the sleep bench. The wake time of the model at ss (23.57 ns) is close to
+the 23.48 ns of the sleep bench.
+
+## Layout
 
 The read column `nlb_column` is drawn by `layout/nlb_column.tcl`, a Magic
 script that places the kit's device generators and draws every wire
@@ -351,13 +397,22 @@ run.
 | `sequencer_bench` | 0 failures | 0 | RTL, Icarus | met |
 | `sequencer_reset` | 0 unknowns | 0 | RTL, Icarus | met |
 | `column_read` (column configuration) | 0.7 ns | 0.349 ns tt, 0.620 ns ss, 0.243 ns ff | drawn column alone | met, SIGNOFF PASS |
-| `model_access`, `flow_*` | | not built yet | | open |
+| `model_access` | 15 % | 0.18 % tt, 1.14 % ss, 0.05 % ff (3.723 ns model against 3.766 ns at ss) | tt, ss, ff | met, model against the macro with the extracted column (direct runs of the model bench, ee664b2) |
+| `model_read_margin` | 0 ps or more | 634 ps tt, 468 ps ss, 776 ps ff | tt, ss, ff | met, model block run (same runs) |
+| `flow_*` | | not built yet | | open |
 | `patterns_1v0` (stretch) | 0 bit errors | 0 of 264 in both halves with the 0.1 ns step (direct runs); with a 0.2 ns step in the clean-clone run, pattern 1 stopped at 623.9 ns and pattern 0 at 1311.9 ns | ss 1.0 V 50 MHz | met, printed |
-| `read_energy` (stretch) | 0.3 pJ | model not built yet | | printed |
+| `read_energy` (stretch) | 0.3 pJ | 0.839 pJ for a cycle that reads and does not write, clock included | tt 1.2 V 27 C | missed, printed, model (same runs) |
 
 Both planted faults were caught in that run: the column fault by LVS in the
 column configuration, and the register fault by `register_function` (its
 rerun at the five corners took 2.8 minutes of wall time).
+
+The sense-delay fault was added after that run. On a copy of the project
+with its patch applied, a direct run of the model bench at tt (`signoff sim`,
+not the sign-off's own fault run) printed a `read_margin_ps` of -337 ps,
+which fails `model_read_margin`, and stopped before the leakage and macro
+runs, since the model then reads 1s wrong (2.3 CPU minutes). Its runs at ss
+and ff were not made.
 
 ## Simulation cost
 
@@ -383,8 +438,12 @@ clean-clone run of e2d8d0d, before this change.
 | slice, 60 mismatch samples | 50.4 in all | | | 64.5 |
 | register, five corners | 13.0, and 12.6 more for the planted fault | | | 5.9 and 4.8 |
 | droop, 30 samples | 6.7 in all | | | 6.4 |
+| model, tt, ss and ff (block, leakage and three-read macro runs, direct runs, three side by side) | 7.7, 6.2, 8.1 | | | |
+| model with the sense-delay fault, tt (block run only, direct run) | 2.3 | | | |
 
-The runs add up to about 571 CPU-minutes (665 before), and `.ci/run` took
+The model bench adds about 22 CPU-minutes at its three corners and the
+sense-delay fault about 7 more (three block runs), which the run above did
+not contain and no whole `.ci/run` has measured. The runs above add up to about 571 CPU-minutes (665 before), and `.ci/run` took
 79.0 minutes on eight cores, of which the macro's sign-off took 77.7 (115.9
 before, when the stretch halves started only after the first wave of
 pattern halves). The three stopped halves ended early; run to their ends
