@@ -1,13 +1,10 @@
 `timescale 1ns/1ps
 
 // Real-number model of the line buffer macro, with the pins of the transistor top.
-// A read returns the word as it stood at the rising edge, after the clock and register
-// delay, the read-enable delay, the later of the sense-enable chain and the wordline
-// and bitline path, and the output delay. Every cycle costs the energy of an idle
-// cycle plus that of its read and write; asleep it costs the sleep leakage, and a wake
-// the recharge of VDDP. The sleep sequencer is the RTL itself, so entry and wake take
-// its edges. The model bench fits every parameter at one corner and passes it as a
-// plusarg; a parameter left out stops the run.
+// A read returns the word as it stood at the rising edge, after the sum of the clock,
+// read-enable, sense and output delays, and each cycle costs the energy of an idle
+// cycle plus that of its read and write. The sleep sequencer is the RTL itself, so
+// entry and wake take its edges, and every parameter comes in as a plusarg.
 module niplinebuffer (
     input  wire       CLK,
     input  wire       RE,

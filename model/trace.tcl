@@ -2,11 +2,6 @@
 # Synthetic image-line trace for the model's cycle player
 #
 #   tclsh model/trace.tcl idle|sleep PATH
-#
-# A frame opens with its vertical blanking, either awake and idle or asleep,
-# and then carries its active lines. Every active cycle reads the pixel of the
-# previous line and writes the new one at the same address, and every line
-# ends with horizontal blanking spent awake and idle.
 
 namespace eval trace {
     variable pixels 64
@@ -29,6 +24,10 @@ proc trace::cycle {rst_n sleep re ra we wa d expected} {
     return "$rst_n $sleep $re $ra $we $wa $d $expected\n"
 }
 
+# A frame opens with its vertical blanking, awake and idle or asleep, and
+# then carries its active lines. Every active cycle reads the pixel of the
+# previous line and writes the new one at the same address, and every line
+# ends with horizontal blanking spent awake and idle.
 proc trace::frame {blanking} {
     variable pixels
     variable horizontal_blanking
