@@ -31,8 +31,7 @@ namespace eval model {
 }
 
 # Fitting
-# Every fit takes the waveform table of the block run and the rising CLK edges
-# of its cycles, and errors out on a missing crossing rather than give a value.
+# A fit errors out on a missing crossing or column rather than give a value.
 namespace eval fit {}
 
 proc fit::half {waves name at} {
@@ -501,6 +500,7 @@ proc model::main {} {
     set waves [waves::read [ngspice $deck $run_dir model_block.txt]]
     set period [waves::period [check::rising $waves clk]]
     complete $waves [expr {$model::stop * $period}]
+
     # The access equation holds only while the sense enable comes after the
     # bitline. Otherwise the model reads wrong, so the margin is the last
     # figure and neither the model nor the macro is run further.
@@ -513,6 +513,7 @@ proc model::main {} {
     }
 
     write_file [file join $run_dir model_leakage.inc] [leakage_stimulus]
+    # leakage run and the rest of the fit
     set deck [deck model_leakage $run_dir]
     set leakage [waves::read [ngspice $deck $run_dir model_leakage.txt]]
     complete $leakage [expr {$model::leakage_stop * 1e-9}]

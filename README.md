@@ -408,8 +408,9 @@ column configuration, and the register fault by `register_function` (its
 rerun at the five corners took 2.8 minutes of wall time).
 
 The sense-delay fault was added after that run. On a copy of the project
-with its patch applied (code of commit 3adc264), a direct run of the model bench at tt (`signoff sim`,
-not the sign-off's own fault run) printed a `read_margin_ps` of -337 ps,
+at commit 3adc264 with its patch applied, a direct run of the model bench
+at tt (`signoff sim`, not the sign-off's own fault run) printed a
+`read_margin_ps` of -337 ps,
 which fails `model_read_margin`, and stopped before the leakage and macro
 runs, since the model then reads 1s wrong (2.3 CPU minutes). Its runs at ss
 and ff were not made.
