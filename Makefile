@@ -86,8 +86,14 @@ DATASHEET_BUILD ?= build
 datasheet:
 	python3 scripts/datasheet.py $(DATASHEET_BUILD) --out doc
 
-model:
-	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+# Model bench at one corner: block runs fit the model, Icarus runs it on the
+# access run and the line traces, and a short macro run checks its access
+model: build
+	@test -f build/layout/nlb_column.mag || { echo "make model: run make column first" >&2; exit 2; }
+	@if ! echo " $(CORNERS) " | grep -q " $(CORNER) "; then \
+	    echo "unknown corner '$(CORNER)'; valid corners: $(CORNERS)" >&2; exit 2; fi
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model; status=$$?; \
+	grep -E '^[a-z_0-9]+ = ' build/model/spec/model/$(CORNER)/command.log; exit $$status
 
 clean:
 	rm -rf build

@@ -421,6 +421,40 @@ Power bench shortened to 16 cycles
    (+1.4 % against the 32-cycle figure), in 22.25 clock periods instead of
    38.25.
 
+Model
+-----
+
+Leakage taken before it had settled
+   The first block run of the model bench took the awake and sleep
+   currents over 5 ns windows a few periods after the clock stopped and
+   after the header turned off. At tt it gave 0.385 uA asleep against
+   0.040 uA awake, and the sleep current was still falling as about one
+   over time. The leakage now comes from its own run of the same circuit
+   with the clock stopped and a 1 ns maximum step, with windows of 100 ns
+   placed as in the sleep bench.
+
+Leakage run stopped at ss
+   With a 1 ns maximum step and VDDP left as the 2 ns operating-point
+   transient had it, the leakage run at ss 1.08 V 0 C stopped with
+   "timestep too small" at 0.94 ns, while VDDP was still settling. VDDP is
+   now preset to the supply, as in the droop and register benches, and the
+   maximum step is 0.5 ns. A direct run of the ss deck then ran through in
+   57 s of CPU.
+
+Model reads drifting off the trace
+   Played on the idle line trace, the model read 49,745 of 69,056 pixels
+   wrong. The testbench clock waited half a fitted period at a time, which
+   the 1 ps time precision rounded, while the cycle player placed each cycle
+   from time zero, so over 90,000 cycles the two drifted apart by several
+   periods. Every clock edge is now placed from time zero as well, and the
+   fitted period is rounded to 10 ps.
+
+Model decks started outside their run folder
+   The first model bench started ngspice in the project root, so the decks
+   wrote their tables there and did not read the run folder's ``.spiceinit``
+   (one thread, the kit's compiled models and the 2 ns operating-point
+   transient). ngspice is now started in the run folder.
+
 Open failures
 -------------
 

@@ -86,7 +86,8 @@ targets:
 |---|---|
 | `make column` | draws `nlb_column` with Magic (`layout/nlb_column.tcl`), extracts it with LVS, and runs the kit's DRC |
 | `make crossings` | runs the short benches once at the crossed corners of `benches/crossings.toml`, outside CI; the results are in the document Crossed corners |
-| `make test` | unit tests of the scripts and of the waveform checker |
+| `make model` | fits the SystemVerilog model at `CORNER` (tt by default), runs it in Icarus and against a short run of the macro, and prints its figures; needs `make column` first |
+| `make test` | unit tests of the scripts, the waveform checker, the model's fits and the line trace |
 | `make stimulus` | rewrites the committed pin sources in `benches/stim/` |
 | `make flow` | takes the sleep sequencer through the stock ORFS flow, with every work folder in `build/flow`, and prints its routed figures |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the sign-off run in `build/` (after `make check`); `DATASHEET_BUILD=DIR` takes another run's build folder, whose parent must be the clone that ran it |
@@ -198,6 +199,114 @@ of the whole macro therefore do not run with `--schematic`.
 | `sleep` | `i_sleep_ua`, `bits_lost`, `t_wake_ns`, `vddp_sleep_v`, `entry_read_errors` | whole macro: a 0000 read at E0 and a 1111 read at E1, both checked, sleep with CLK running, VDDP's largest distance from VSS over the last 100 ns before release, current over the last 100 ns before release, wake with the read presented every cycle and a write held in the unserved cycle, every storage node compared |
 | `sequencer` | `failures`, `reset_unknowns` | self-checking testbench and reset test of the RTL in Icarus |
 | `flow` | `violations`, `slack_slow_ns`, `slack_fast_ns`, `derate_pct` | the sequencer through the ORFS flow, then static timing of the routed design (see Sequencer layout) |
+| `model` | `access_error_pct`, `e_read_pj`, `read_margin_ps`, line-trace figures, `fit_*` | command bench (`benches/model.tcl`): the block and leakage runs that fit the model, the model in Icarus, and a three-read run of the whole macro; see Model below |
+
+## Model
+
+`model/niplinebuffer.sv` is a real-number model of the macro with the pins
+of the top. It stores and returns data, takes accesses only while READY is
+high and the clamps are off, and instantiates the sleep sequencer RTL, so
+entry and wake follow the sequencer's own edges. A read returns the word as
+it stood at the rising edge, and each Q bit changes after
+
+    t_access = t_clock + t_enable + max(t_sense, t_wordline + t_bitline) + t_output
+
+where the output delay is taken for a rising or a falling bit. The output
+register is clocked by the sense enable, so the wordline and bitline path
+only matters when it comes later than the sense enable, and the register
+then takes the old level: the model counts such a read as late and returns
+X. A read served while VDDP is still charging waits for it.
+
+Every cycle with the header on costs `e_idle`, plus `e_read` for a read and
+`e_write` for a write. A cycle with the header off costs the sleep current
+over its length, and every wake costs `e_wake`, mostly the recharge of the
+VDDP decoupling. A gap between edges longer than the period costs the awake
+leakage.
+
+| Parameter | Meaning | Taken from |
+|---|---|---|
+| `t_clock` | CLK pin to CKB, both through half their supply | block run, worst read |
+| `t_enable` | CKB to REN | block run, worst read |
+| `t_sense` | REN to the sense enable | block run, worst read |
+| `t_wordline` | REN to RWL15 | block run, worst read |
+| `t_bitline` | RWL15 to the last mux output of a 1111 read | block run, worst read |
+| `t_output_rise`, `t_output_fall` | sense enable to the last Q bit crossing half of VPWR | block run, worst read |
+| `t_vddp` | header gate released to VDDP at 95 % of the supply | leakage run |
+| `e_idle` | supply energy of a cycle with no access | block run |
+| `e_read`, `e_write` | energy of a read-only or write-only cycle over `e_idle`, mean of a 1111 and a 0000 word, every Q bit changing | block run |
+| `e_wake` | energy over the 15 ns after release, less the awake leakage | leakage run |
+| `i_awake`, `i_sleep` | supply current with the clock stopped, awake and asleep, each over 100 ns | leakage run |
+
+The model bench runs three ngspice decks at the corner in force, all on the
+netlist that signoff gives the bench. The block run (`benches/model_block.sp`)
+is one column group of four drawn columns with the row decoders, write
+block, readout and header, in the structure of the slice bench, and serves
+an idle cycle, reads and writes of word 15 one at a time and then together.
+The leakage run (`benches/model_leakage.sp`) holds the same circuit with the
+clock stopped for 200 ns, then puts it to sleep for 170 ns as the sequencer
+would, and wakes it. In both runs the four columns take VPWR from their own
+source, and the current of the twelve columns left out is counted at that of
+the four present. The third deck (`benches/model_access.sp`) is the whole
+macro reading word 15, then 31 (every Q bit rising) and 47 (every bit
+falling) while writing word 16. The model plays the same cycles in Icarus,
+and `access_error_pct` is the distance of its worst access from that of the
+transistors. `read_margin_ps` is `t_sense - t_wordline - t_bitline`.
+
+The model then plays a synthetic image-line trace (`model/trace.tcl`): a
+frame of 45 lines of vertical blanking and 1,080 active lines of 64 pixels,
+each followed by 16 cycles of horizontal blanking. Every active cycle reads
+the pixel of the previous line and writes the new one at the same address,
+and the model checks every read of lines 1 to 1079 against the pixel written
+one line earlier. Horizontal blanking is spent awake and idle. The trace is
+played twice, with the vertical blanking awake and idle and then asleep (SLEEP
+is raised for all of it but the last two cycles, which the wake needs). The
+bench prints the energy per line, the average power at 100 MHz and the share
+of cycles spent asleep for each.
+
+The table gives one run of the model bench at each corner (direct
+`signoff sim ... model --corner NAME` runs on commit ee664b2, three runs
+side by side). The read access and the wake time come from the model, the
+transistor access from the whole macro with the extracted column, and every
+parameter from block runs with the extracted column and schematic
+periphery.
+
+| Figure | tt 1.2 V 27 C | ss 1.08 V 0 C | ff 1.32 V 85 C |
+|---|---|---|---|
+| Read access, model | 2.551 ns | 3.723 ns | 2.061 ns |
+| Read access, transistors | 2.546 ns | 3.766 ns | 2.062 ns |
+| `access_error_pct` | 0.18 % | 1.14 % | 0.05 % |
+| `read_margin_ps` | 634 ps | 468 ps | 776 ps |
+| Wake, model (`t_wake_ns`) | 22.46 ns | 23.57 ns | 21.99 ns |
+| `t_clock`, `t_enable`, `t_sense` | 0.138, 0.596, 1.463 ns | 0.209, 0.942, 1.894 ns | 0.100, 0.437, 1.348 ns |
+| `t_wordline`, `t_bitline` | 0.321, 0.509 ns | 0.526, 0.900 ns | 0.227, 0.345 ns |
+| `t_output_rise`, `t_output_fall` | 0.310, 0.355 ns | 0.579, 0.678 ns | 0.159, 0.177 ns |
+| `t_vddp` | 2.39 ns | 4.29 ns | 1.66 ns |
+| `e_idle`, `e_read`, `e_write` | 0.394, 0.445, 0.324 pJ | 0.305, 0.342, 0.250 pJ | 0.538, 0.594, 0.409 pJ |
+| Read and write in one cycle, over `e_idle` | 0.827 pJ | 0.647 pJ | 1.060 pJ |
+| `e_wake` | 8.84 pJ | 7.51 pJ | 10.11 pJ |
+| `i_awake`, `i_sleep` | 0.024, 0.051 uA | 0.005, 0.042 uA | 1.006, 0.392 uA |
+| `e_read_pj` (read-only cycle, clock included) | 0.839 pJ | 0.648 pJ | 1.132 pJ |
+| Line energy, vertical blanking idle / asleep | 78.8 / 77.5 pJ | 60.8 / 59.9 pJ | 104.7 / 103.0 pJ |
+| Power at 100 MHz, idle / asleep | 98.5 / 96.9 uW | 76.0 / 74.8 uW | 130.8 / 128.7 uW |
+| Cycles asleep (sleep trace) | 3.99 % | 3.99 % | 3.99 % |
+| CPU minutes of the bench | 7.7 | 6.2 | 8.1 |
+
+Every pixel of lines 1 to 1079 read back right in both traces at every
+corner (69,056 reads each). Sleeping through the vertical blanking saves
+only 1.6 % at tt. Each idle cycle costs 0.39 pJ, mostly the clock and the
+registers, so the 3,594 sleeping cycles save about 1.4 nJ and the wake
+costs 8.8 pJ of it back, while the blanking is only 4 % of the frame.
+
+A read and a write in one cycle cost 0.06 to 0.08 pJ more than the sum of
+`e_read` and `e_write`, and the model prices them as that sum. The block
+run holds the address at word 15, so the model prices none of the energy
+that address changes take in the registers, decoders and sourcelines. At tt
+it gives 1.16 pJ for a cycle that reads and writes, against the 1.46 pJ a
+cycle of the power bench on random addresses and data. The leakage of the
+twelve columns left out is counted only on VPWR, and the sequencer is not
+in the block runs, so `i_sleep` at ff (0.392 uA) is below the 0.588 uA of
+the sleep bench. The wake time of the model at ss (23.57 ns) is close to
+the 23.48 ns of the sleep bench.
 
 ## Layout
 
@@ -293,6 +402,7 @@ of the project, and each must make a passing check fail there.
 | `register_qb_from_slave` | the register's QB inverter takes the slave node instead of Q, so QB follows Q | `register_function` at the five corners (macro configuration) |
 | `sequencer_hold_from_ready` | the sequencer's clock hold in the awake state is decoded from READY, which changes at the falling edge, instead of from the state register | `sequencer_bench` (macro configuration): a zero-width low pulse of the gated clock at the end of every wake, and an entry aborted after E1 that keeps READY high and the clock held |
 | `column_label_mirror` | the wordline ports of the mirrored bit cells are labelled from the wrong cell edge, so the odd wordlines land between the tracks of the cell below | LVS of the drawn column (column configuration) |
+| `sense_delay_short` | two of the three long-channel stages of the sense-enable chain are left out, so the sense enable comes before the bitline of a 1 has tripped | `model_read_margin` at tt, ss and ff (the model's read margin goes negative) |
 
 ## Results
 
@@ -348,13 +458,14 @@ four figures in 132 s of wall time and 109 s of CPU time.
 | `sequencer_bench` | 0 failures | 0 | RTL, Icarus | met |
 | `sequencer_reset` | 0 unknowns | 0 | RTL, Icarus | met |
 | `column_read` (column configuration) | 0.7 ns | 0.349 ns tt, 0.620 ns ss, 0.243 ns ff | drawn column alone | met, SIGNOFF PASS |
-| `model_access` | | not built yet | | open |
+| `model_access` | 15 % | 0.18 % tt, 1.14 % ss, 0.05 % ff (3.723 ns model against 3.766 ns at ss) | tt, ss, ff | met, model against the macro with the extracted column (direct runs of the model bench, ee664b2) |
+| `model_read_margin` | 0 ps or more | 634 ps tt, 468 ps ss, 776 ps ff | tt, ss, ff | met, model block run (same runs) |
 | `flow_violations` | 0 | 0 (0 DRC, 0 antenna) | ORFS flow | met, routed |
 | `flow_slack_slow` | 0 ns or more | 0.3903 ns (hold, clk group) | slow library | met, routed, 5 % derate |
 | `flow_slack_fast` | 0 ns or more | 0.1028 ns (hold, clk group) | fast library | met, routed, 5 % derate |
 | `flow_derate` | 5 % or more | 5 % | both libraries | met |
 | `patterns_1v0` (stretch) | 0 bit errors | 0 of 264 in both halves with the 0.1 ns step (direct runs); with a 0.2 ns step in the clean-clone run, pattern 1 stopped at 623.9 ns and pattern 0 at 1311.9 ns | ss 1.0 V 50 MHz | met, printed |
-| `read_energy` (stretch) | 0.3 pJ | model not built yet | | printed |
+| `read_energy` (stretch) | 0.3 pJ | 0.839 pJ for a cycle that reads and does not write, clock included | tt 1.2 V 27 C | missed, printed, model (same runs) |
 
 The datasheet (`make datasheet`) lists the rows of the same run with their
 least, typical and largest values and the netlist behind each figure. Its
@@ -375,6 +486,14 @@ register fault again (13 to 15 errors at each corner, about 17 minutes on one
 core). It was then stopped, because with `--only faults` the sign-off also
 reruns the whole specification on an unpatched copy, whole-macro benches
 included, so that step has not been run.
+
+The sense-delay fault was added after that run. On a copy of the project
+at commit 3adc264 with its patch applied, a direct run of the model bench
+at tt (`signoff sim`, not the sign-off's own fault run) printed a
+`read_margin_ps` of -337 ps,
+which fails `model_read_margin`, and stopped before the leakage and macro
+runs, since the model then reads 1s wrong (2.3 CPU minutes). Its runs at ss
+and ff were not made.
 
 ## Simulation cost
 
@@ -400,8 +519,12 @@ clean-clone run of e2d8d0d, before this change.
 | slice, 60 mismatch samples | 50.4 in all | | | 64.5 |
 | register, five corners | 13.0, and 12.6 more for the planted fault | | | 5.9 and 4.8 |
 | droop, 30 samples | 6.7 in all | | | 6.4 |
+| model, tt, ss and ff (block, leakage and three-read macro runs, direct runs, three side by side) | 7.7, 6.2, 8.1 | | | |
+| model with the sense-delay fault, tt (block run only, direct run) | 2.3 | | | |
 
-The runs add up to about 571 CPU-minutes (665 before), and `.ci/run` took
+The model bench adds about 22 CPU-minutes at its three corners and the
+sense-delay fault about 7 more (three block runs), which the run above did
+not contain and no whole `.ci/run` has measured. The runs above add up to about 571 CPU-minutes (665 before), and `.ci/run` took
 79.0 minutes on eight cores, of which the macro's sign-off took 77.7 (115.9
 before, when the stretch halves started only after the first wave of
 pattern halves). The three stopped halves ended early; run to their ends
@@ -426,6 +549,7 @@ The flow bench adds about 1.6 CPU-minutes on one core (95 s in the run of
 | `spice/` | one block a file: `nlb_bitcell`, `nlb_column`, `nlb_array`, `nlb_dff`, `nlb_indelay`, `nlb_rowdec` (generated by `scripts/gen_rowdec.tcl`), `nlb_write`, `nlb_readout`, `nlb_power`, and the top `niplinebuffer` |
 | `layout/` | the Magic script of the drawn column and the script of its picture |
 | `rtl/`, `tb/` | sleep sequencer and its Icarus testbenches |
+| `model/` | real-number model of the macro, its cycle player and the line-trace writer |
 | `scripts/` | synthesis of the sequencer to a SPICE netlist of kit cells (`make build` writes `build/seq/nlb_sleep_seq.sp`), the expanded-netlist check of `make nets`, the flow script with its report readers, and the datasheet writer of `make datasheet` |
 | `flow/` | ORFS design configuration, SDC, track and hook scripts of the sequencer, and its timing script |
 | `benches/` | ngspice decks, cycle tables, stimulus writer, waveform checker and the crossed corners |
