@@ -79,6 +79,25 @@ Address register lost its hold time with a lighter clock buffer
    in about 0.3 ns. The clock buffer is back at 1.5/3.0 um, where it now
    drives a lighter load than before the register was resized.
 
+Address registers take the next address at tt and ff
+   With every input launched 50 ps after the clock edge, the access bench
+   reads 14 of 36 bits wrong at tt 1.2 V 27 C and at ff 1.32 V 85 C, and
+   Q is wrong in 2 bits of the cycle that serves no read (direct runs,
+   extracted column). The group selects show why. The RA4 register took
+   the next cycle's address at edges 1 and 9, and the RA5 register at
+   edge 2. Each time the input was rising, while the inputs that fell in
+   the same cycles were taken on time. The RE and WE steps of the last
+   cycle were taken on time, so Q did not move in the unserved cycle and
+   the victim word read back right. With the inputs launched 0.2 ns after
+   the edge the same bench reads every bit right at ff (2.09 ns) and at
+   ss 1.08 V 0 C (3.75 ns). So the address registers have almost no hold
+   time at tt and ff either, not only at ss, and the access and select-lead
+   figures in these notes came from the 0.2 ns runs until they got it.
+   The input delays of the next note fixed it. In the clean-clone run of
+   f867a84 the access bench, with every input launched 50 ps after the
+   edge, read every bit right at ss 1.08 V 0 and 85 C and at ff 1.32 V
+   85 C.
+
 No input hold time at the pins
    Once the benches changed every input 50 ps after the clock edge, the
    access bench at ss 1.08 V 0 C read 12 of 32 bits wrong on d4ab2da, while
@@ -383,6 +402,22 @@ Cells half-written at ss (void)
    as 0000. That run had the array on the floating net described above.
    With the supply renamed the same half reads all 264 bits right.
 
+Stretch half at 1.0 V and 50 MHz stops
+   At ss 1.0 V and a 20 ns period, with the same hundredth-of-a-period step
+   (0.2 ns), the pattern-0 half reads every bit right but the pattern-1 half
+   stops with "timestep too small" at 683 ns, 3.5 ns after a rising edge,
+   which is again at the sense enable. A 0.4 ns step stopped both halves
+   before 140 ns. The stretch row has no figure for that half until it runs
+   through. In the clean-clone run of e2d8d0d (compact column) the pattern-0
+   half stops at 411.9 ns, and the pattern-1 half runs through but reads
+   113 bits wrong and opens 130 wrong lines (243 bit errors in all). The
+   stretch row gates nothing.
+   The 1.0 V bit errors came from the input hold race (No input hold time
+   at the pins): with
+   the input delays and the pattern deck's maximum step held to 0.1 ns,
+   both halves ran to their ends and read all 264 bits right (direct
+   ``signoff sim`` runs, see Whole-macro runs stop).
+
 Current tolerance of the whole-macro runs
    Three whole-macro runs stopped with "timestep too small" at instants
    that repeat exactly, and each ran through with ``abstol`` at 1e-10 A
@@ -457,21 +492,6 @@ Model decks started outside their run folder
 
 Open failures
 -------------
-
-Address registers take the next address at tt and ff
-   With every input launched 50 ps after the clock edge, the access bench
-   reads 14 of 36 bits wrong at tt 1.2 V 27 C and at ff 1.32 V 85 C, and
-   Q is wrong in 2 bits of the cycle that serves no read (direct runs,
-   extracted column). The group selects show why. The RA4 register took
-   the next cycle's address at edges 1 and 9, and the RA5 register at
-   edge 2. Each time the input was rising, while the inputs that fell in
-   the same cycles were taken on time. The RE and WE steps of the last
-   cycle were taken on time, so Q did not move in the unserved cycle and
-   the victim word read back right. With the inputs launched 0.2 ns after
-   the edge the same bench reads every bit right at ff (2.09 ns) and at
-   ss 1.08 V 0 C (3.75 ns). So the address registers have almost no hold
-   time at tt and ff either, not only at ss, and the access and select-lead
-   figures in these notes come from the 0.2 ns runs until they get it.
 
 Whole-macro runs stop with "timestep too small"
    With every column extracted, the ss 1.08 V 0 C pattern-0 half stops with
@@ -696,17 +716,6 @@ Block split of the active power from device currents
    a current that the solver conserves can be split this way, so the split
    is not built and the power bench prints the total, the header share and
    the rest.
-
-Stretch half at 1.0 V and 50 MHz stops
-   At ss 1.0 V and a 20 ns period, with the same hundredth-of-a-period step
-   (0.2 ns), the pattern-0 half reads every bit right but the pattern-1 half
-   stops with "timestep too small" at 683 ns, 3.5 ns after a rising edge,
-   which is again at the sense enable. A 0.4 ns step stopped both halves
-   before 140 ns. The stretch row has no figure for that half until it runs
-   through. In the clean-clone run of e2d8d0d (compact column) the pattern-0
-   half stops at 411.9 ns, and the pattern-1 half runs through but reads
-   113 bits wrong and opens 130 wrong lines (243 bit errors in all). The
-   cause at 1.0 V has not been traced. The stretch row gates nothing.
 
 Departures from the plan
 ------------------------
