@@ -265,7 +265,7 @@ of cycles spent asleep for each.
 
 The table gives one run of the model bench at each corner (direct
 `signoff sim ... model --corner NAME` runs on commit ee664b2, three runs
-side by side). The read access and the wake time come from the model, the
+side by side). The clean-clone run of 438d1d2 printed the same figures. The read access and the wake time come from the model, the
 transistor access from the whole macro with the extracted column, and every
 parameter from block runs with the extracted column and schematic
 periphery.
@@ -407,30 +407,15 @@ of the project, and each must make a passing check fail there.
 ## Results
 
 The figures below come from one `.ci/run` (`make check`) on a clean clone
-of commit f867a84, unless a row says otherwise. Every column of the macro
+of commit 438d1d2, unless a row says otherwise. Every column of the macro
 ran from the extraction of the compact drawn column, and every other block
 is a schematic with estimated wire loads. The column configuration ended
-SIGNOFF PASS. The macro configuration ended SIGNOFF FAIL, for one reason
-only: the tt pattern-0 half stopped with "timestep too small" at 342.3 ns,
-which left `function_tt` and the three pattern rows without a figure. Those
-rows are now in `signoff/pending` with that reason, so the same run should
-end SIGNOFF OPEN; the whole run was not repeated to show it. The commits after f867a84 change `signoff/pending`, the
-wording of two rows, the documents and one deck line: the pattern deck's
-maximum step is now at most 0.1 ns, which leaves every 100 MHz half as it
-was and halves the step of the two 50 MHz stretch halves. Both stretch
-halves then ran to their ends (direct `signoff sim` runs on the final
-deck), and a rerun of the tt pattern-0 half on that deck stopped at the
-same 342.3 ns after the same 53,436 Newton iterations as in the clean-clone
-run.
-
-The four `flow_*` rows do not come from that run. They come from one
-direct run of the flow bench on commit 51f3c71 (`signoff sim
-signoff/niplinebuffer.toml flow --out build/flowsim`), which read all four
-figures and met every row. The flow and its timing took 91 s of wall time
-and 95 s of CPU time on one core of a machine shared with other runs. The
-slacks are static timing of the routed layout with the flow's own
-extraction, not a simulation. `make flow` in a clean clone of the same commit gave the same
-four figures in 132 s of wall time and 109 s of CPU time.
+SIGNOFF PASS. In the macro configuration 24 of 29 rows passed, and the five
+that failed are all in `signoff/pending`: the tt pattern-0 half stopped with
+"timestep too small" at 342.3 ns, as in every run since f867a84, which left
+`function_tt` and the three pattern rows without a figure, and
+`active_power` read 145.8 uW. The model, flow and sequencer rows come from
+the same run. The commits after 438d1d2 change only the documents.
 
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
@@ -458,89 +443,71 @@ four figures in 132 s of wall time and 109 s of CPU time.
 | `sequencer_bench` | 0 failures | 0 | RTL, Icarus | met |
 | `sequencer_reset` | 0 unknowns | 0 | RTL, Icarus | met |
 | `column_read` (column configuration) | 0.7 ns | 0.349 ns tt, 0.620 ns ss, 0.243 ns ff | drawn column alone | met, SIGNOFF PASS |
-| `model_access` | 15 % | 0.18 % tt, 1.14 % ss, 0.05 % ff (3.723 ns model against 3.766 ns at ss) | tt, ss, ff | met, model against the macro with the extracted column (direct runs of the model bench, ee664b2) |
-| `model_read_margin` | 0 ps or more | 634 ps tt, 468 ps ss, 776 ps ff | tt, ss, ff | met, model block run (same runs) |
+| `model_access` | 15 % | 0.18 % tt, 1.14 % ss, 0.05 % ff (3.723 ns model against 3.766 ns at ss) | tt, ss, ff | met, model against the macro with the extracted column |
+| `model_read_margin` | 0 ps or more | 634 ps tt, 468 ps ss, 776 ps ff | tt, ss, ff | met, model block run |
 | `flow_violations` | 0 | 0 (0 DRC, 0 antenna) | ORFS flow | met, routed |
 | `flow_slack_slow` | 0 ns or more | 0.3903 ns (hold, clk group) | slow library | met, routed, 5 % derate |
 | `flow_slack_fast` | 0 ns or more | 0.1028 ns (hold, clk group) | fast library | met, routed, 5 % derate |
 | `flow_derate` | 5 % or more | 5 % | both libraries | met |
-| `patterns_1v0` (stretch) | 0 bit errors | 0 of 264 in both halves with the 0.1 ns step (direct runs); with a 0.2 ns step in the clean-clone run, pattern 1 stopped at 623.9 ns and pattern 0 at 1311.9 ns | ss 1.0 V 50 MHz | met, printed |
-| `read_energy` (stretch) | 0.3 pJ | 0.839 pJ for a cycle that reads and does not write, clock included | tt 1.2 V 27 C | missed, printed, model (same runs) |
+| `patterns_1v0` (stretch) | 0 bit errors | 0 of 264 in both halves, both run to their ends with the 0.1 ns step | ss 1.0 V 50 MHz | met, printed |
+| `read_energy` (stretch) | 0.3 pJ | 0.839 pJ for a cycle that reads and does not write, clock included | tt 1.2 V 27 C | missed, printed, model |
 
 The datasheet (`make datasheet`) lists the rows of the same run with their
-least, typical and largest values and the netlist behind each figure. Its
-sleep plot shows READY only from runs of the sleep deck that save it, which
-it has done since the datasheet was added. No run of that deck has been
-made since then.
+least, typical and largest values and the netlist behind each figure, and
+its plots come from that run's waveform tables.
 
-Both planted faults of that commit were caught in that run: the column
-fault by LVS in the column configuration, and the register fault by
-`register_function` (its rerun at the five corners took 2.8 minutes of wall
-time).
-
-The sequencer fault came after that run. `signoff run
-signoff/niplinebuffer.toml --only faults -j 1` applied its patch to a copy
-and `sequencer_bench` counted 584 failures there, against 0 on the unpatched
-RTL (a direct run of `benches/sequencer.tcl`). The same run caught the
-register fault again (13 to 15 errors at each corner, about 17 minutes on one
-core). It was then stopped, because with `--only faults` the sign-off also
-reruns the whole specification on an unpatched copy, whole-macro benches
-included, so that step has not been run.
-
-The sense-delay fault was added after that run. On a copy of the project
-at commit 3adc264 with its patch applied, a direct run of the model bench
-at tt (`signoff sim`, not the sign-off's own fault run) printed a
-`read_margin_ps` of -337 ps,
-which fails `model_read_margin`, and stopped before the leakage and macro
-runs, since the model then reads 1s wrong (2.3 CPU minutes). Its runs at ss
-and ff were not made.
+All four planted faults are [[fault]] entries, and the same run applied
+each patch to a copy and reran its row: the column fault was caught by LVS
+in the column configuration, the register fault by `register_function` at
+the five corners, the sequencer fault by `sequencer_bench`, and the
+sense-delay fault by `model_read_margin` at tt, ss and ff. The fault
+reruns ran after the last pattern halves and added about 5 minutes to the
+run.
 
 ## Simulation cost
 
 The macro has 4,265 devices in its expanded netlist (`make nets`), 72 of
 them in the input delays, and every column carries 738 extracted
 capacitors. Every run uses Gear with KLU, a current tolerance of 1e-10 A,
-a maximum step of one hundredth of the period and a 2 ns transient for its
-operating point. The figures below come from the clean-clone run of
-f867a84 (ngspice `rusage all` in each log, or the times of the run files
-where a deck has no `rusage`), with up to eight runs side by side and
-nothing else on the machine. The last column gives the same runs in the
-clean-clone run of e2d8d0d, before this change.
+a maximum step of one hundredth of the period and at most 0.1 ns, and a
+2 ns transient for its operating point. The figures below come from the
+clean-clone run of 438d1d2 (ngspice `rusage all` in each log, or the times
+of the run files where a deck has no `rusage`), with up to eight runs side
+by side and nothing else on the machine. The last column gives the same
+runs in the clean-clone run of f867a84.
 
-| Run | CPU minutes | Timepoints a cycle | Newton iterations a timepoint | e2d8d0d |
+| Run | CPU minutes | Timepoints a cycle | Newton iterations a timepoint | f867a84 |
 |---|---|---|---|---|
-| pattern halves, 100 MHz (nine complete) | 37.1 to 41.5 each, 347.3 in all | 151 to 173 | 4.4 to 4.8 | 48.2 to 50.5 each |
-| pattern half, tt pattern 0 (stopped at 342.3 ns) | 19.1 | | | |
-| stretch halves, 50 MHz, 0.2 ns step (stopped at 623.9 and 1311.9 ns) | 19.0 and 40.6 | | | 57.5 (pattern 1) and 18.1 (stopped) |
-| stretch halves, 50 MHz, 0.1 ns step (direct runs, two to six runs side by side) | 60.3 and 59.7 | 244 | 3.6 | |
-| access, ss 0 and 85 C, ff 85 C, 12 cycles | 6.8, 6.5, 6.4 | 149 to 167 | 4.1 to 4.6 | 6.8 and 7.8 (11 cycles) |
-| power, tt, 22 cycles | 14.0 | 171 | 4.7 | time-out at 30 (38 cycles) |
-| sleep, ss, ff and sf, 26 cycles | 9.0, 9.6, 9.5 | 131 to 138 | 3.2 to 3.4 | 12.7 each (ss and ff) |
-| slice, 60 mismatch samples | 50.4 in all | | | 64.5 |
-| register, five corners | 13.0, and 12.6 more for the planted fault | | | 5.9 and 4.8 |
-| droop, 30 samples | 6.7 in all | | | 6.4 |
-| model, tt, ss and ff (block, leakage and three-read macro runs, direct runs, three side by side) | 7.7, 6.2, 8.1 | | | |
-| model with the sense-delay fault, tt (block run only, direct run) | 2.3 | | | |
+| pattern halves, 100 MHz (nine complete) | 44.6 to 51.7 each, 444.3 in all | 151 to 173 | 4.4 to 4.8 | 37.1 to 41.5 each, 347.3 in all |
+| pattern half, tt pattern 0 (stopped at 342.3 ns) | 27.4 | | | 19.1 |
+| stretch halves, 50 MHz, 0.1 ns step | 59.8 and 59.5 | 244 | 3.6 | 19.0 and 40.6 (0.2 ns step, both stopped) |
+| access, ss 0 and 85 C, ff 85 C, 12 cycles | 8.1, 8.0, 7.7 | 152 to 170 | 4.3 to 4.7 | 6.8, 6.5, 6.4 |
+| power, tt, 22 cycles | 16.7 | 173 | 4.7 | 14.0 |
+| sleep, ss, ff and sf, 26 cycles | 12.2, 12.0, 10.8 | 133 to 140 | 3.3 to 3.5 | 9.0, 9.6, 9.5 |
+| slice, 60 mismatch samples | 65.8 in all | | | 50.4 |
+| register, five corners | 15.2 | | | 13.0 |
+| droop, 30 samples | 7.5 in all | | | 6.7 |
+| model, tt, ss and ff (block, leakage and three-read macro runs) | 7.8, 7.9, 7.2 | | | not built |
+| flow (ORFS and timing, one core) | about 1.6 | | | not built |
+| planted faults (register at five corners, sense delay at three, sequencer) | 29.9 in all | | | 12.6 |
 
-The model bench adds about 22 CPU-minutes at its three corners and the
-sense-delay fault about 7 more (three block runs), which the run above did
-not contain and no whole `.ci/run` has measured. The runs above add up to about 571 CPU-minutes (665 before), and `.ci/run` took
-79.0 minutes on eight cores, of which the macro's sign-off took 77.7 (115.9
-before, when the stretch halves started only after the first wave of
-pattern halves). The three stopped halves ended early; run to their ends
-they would add about 19 minutes of CPU to the tt half and about 60 to the
-two stretch halves, which at the head of the locked order would run beside
-the first wave. A profile of eight cycles at tt puts 87 % of the run time in
-device evaluation, so the cost follows the device count and the number of
-Newton iterations. The maximum step stays at a hundredth of the period and
-at most 0.1 ns, because a longer step leaves more diverging Newton iterates
-at the register edges (design notes, Whole-macro runs stop); ten-cycle runs
-put the saving of a 0.25 or 0.5 ns step at 5 to 8 % of a half. The 0.1 ns
-step of the stretch halves adds about 60 CPU-minutes to the run above, and
-since they start first, beside the first wave of 100 MHz halves, `.ci/run`
-is expected to take about 85 to 90 minutes; that has not been measured.
-The flow bench adds about 1.6 CPU-minutes on one core (95 s in the run of
-51f3c71 given under Results), and was not part of that estimate.
+The runs add up to about 808 CPU-minutes, and `.ci/run` took 112.1
+minutes on eight cores (`make check` 112.0), against 79.0 for f867a84. The
+faults ran one after another at the end and took 9.7 minutes of that. The
+100 MHz halves took the same Newton iterations as in the run of f867a84
+(about 52,700 for tt pattern 1) but 20 to 25 % more CPU time, so this
+machine ran slower than on that day. The rest of the growth is the 0.1 ns
+step of the stretch halves (about 60 CPU-minutes), the model bench (about
+23) and the sense-delay fault. The wall time is set by two waves of
+pattern halves: eight runs start together, and the last four halves start
+only when the first 100 MHz halves end, after about 52 minutes here. The
+run is over the 100 minutes that CI should keep, and over the 90 that the
+specification's last parts allow. A profile of eight cycles at tt puts 87 %
+of the run time in device evaluation, so the cost follows the device count
+and the number of Newton iterations. The maximum step stays at a
+hundredth of the period and at most 0.1 ns, because a longer step leaves
+more diverging Newton iterates at the register edges (design notes,
+Whole-macro runs stop).
 
 ## Files
 
