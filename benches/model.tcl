@@ -248,15 +248,6 @@ proc fit::parameters {waves leakage} {
 }
 
 # Stimulus of the block run
-proc model::pwl {name node points} {
-    set text "V$name ${name}_source 0 pwl(\n"
-    foreach {time value} $points {
-        append text "+ $time $value\n"
-    }
-    append text "+ )\nX${name}_driver $node ${name}_source vpwr 0 sg13g2_buf_2\n"
-    return $text
-}
-
 proc model::at {periods} {
     return [format {{period_ns*1e-9*%g}} $periods]
 }
@@ -296,9 +287,9 @@ proc model::block_stimulus {} {
 
     # sequencer outputs, awake
     append text "\n* sequencer outputs\n"
-    append text [pwl hdr_off HDR_OFF {0 0}]
-    append text [pwl clamp_in CLAMP_IN {0 0}]
-    append text [pwl ready READY {0 {vdd}}]
+    append text [stimulus::pwl_source hdr_off HDR_OFF {0 0} vpwr]
+    append text [stimulus::pwl_source clamp_in CLAMP_IN {0 0} vpwr]
+    append text [stimulus::pwl_source ready READY {0 {vdd}} vpwr]
     append text [group_presets [cycles::model_block_preset]]
     return $text
 }
@@ -323,9 +314,9 @@ proc model::leakage_stimulus {} {
     }
     append text $sources
     append text "\n* sequencer outputs\n"
-    append text [pwl hdr_off HDR_OFF [concat {0 0} [step_ns $header_off 0 {{vdd}}] [step_ns $release {{vdd}} 0]]]
-    append text [pwl clamp_in CLAMP_IN [concat {0 0} [step_ns $clamp_on 0 {{vdd}}] [step_ns $clamp_off {{vdd}} 0]]]
-    append text [pwl ready READY [concat {0 {vdd}} [step_ns $clamp_on {{vdd}} 0] [step_ns $clamp_off 0 {{vdd}}]]]
+    append text [stimulus::pwl_source hdr_off HDR_OFF [concat {0 0} [step_ns $header_off 0 {{vdd}}] [step_ns $release {{vdd}} 0]] vpwr]
+    append text [stimulus::pwl_source clamp_in CLAMP_IN [concat {0 0} [step_ns $clamp_on 0 {{vdd}}] [step_ns $clamp_off {{vdd}} 0]] vpwr]
+    append text [stimulus::pwl_source ready READY [concat {0 {vdd}} [step_ns $clamp_on {{vdd}} 0] [step_ns $clamp_off 0 {{vdd}}]] vpwr]
     append text [group_presets [cycles::model_block_preset]]
     return $text
 }

@@ -43,9 +43,19 @@ proc stimulus::level {cycle pin bit} {
 # A pin driver: a buffer, so that the pin sees a real output impedance and
 # edge rather than a resistor, whose picosecond time constant upsets the
 # timestep control
-proc stimulus::driver {name node} {
+proc stimulus::driver {name node {supply bench_vdd}} {
     variable driver
-    return "X${name}_driver $node ${name}_source bench_vdd 0 $driver\n"
+    return "X${name}_driver $node ${name}_source $supply 0 $driver\n"
+}
+
+# A PWL source of time and value pairs behind its pin driver
+proc stimulus::pwl_source {name node points {supply bench_vdd}} {
+    set text "V$name ${name}_source 0 pwl(\n"
+    foreach {time value} $points {
+        append text "+ $time $value\n"
+    }
+    append text "+ )\n[driver $name $node $supply]"
+    return $text
 }
 
 proc stimulus::pin_source {table pin bit node initial} {
@@ -63,13 +73,7 @@ proc stimulus::pin_source {table pin bit node initial} {
         }
         incr index
     }
-    set name [string tolower $node]
-    set text "V$name ${name}_source 0 pwl(\n"
-    foreach {time value} $points {
-        append text "+ $time $value\n"
-    }
-    append text "+ )\n[driver $name $node]"
-    return $text
+    return [pwl_source [string tolower $node] $node $points]
 }
 
 proc stimulus::sources {table} {
