@@ -236,6 +236,20 @@ if opened - closed < gap
   let gap = opened - closed
 end
 
+* A register that returns a wrong Q or QB has no setup or hold time to
+* search for, so its errors, clock to Q and phase gap are the figures of
+* the run, and the searches below are not run (a row on a search figure
+* then fails for want of it).
+if errors > 0
+  let clk_q_ps = 1e12*clk_q
+  let gap_ps = 1e12*gap
+  echo "register: $&errors wrong Q or QB values, so the setup and hold searches are not run"
+  echo "errors = $&errors"
+  echo "clk_q_ps = $&clk_q_ps"
+  echo "gap_ps = $&gap_ps"
+  quit 0
+end
+
 * reference clock to Q of the search registers, with D long settled
 let tck1 = -1
 meas tran tck1 when v(xsr.ck)=$&vh rise=2
