@@ -192,7 +192,7 @@ of the whole macro therefore do not run with `--schematic`.
 | `patterns` | `bit_errors`, `bits_checked`, `clock_mhz` | whole macro, 68 cycles: `pattern` 0 presets the complement of the physical checkerboard and writes the checkerboard to words 0 to 63 while reading word i-1 in the same cycles, `pattern` 1 the reverse, then words of 0011 and 0101; a wordline or precharge release other than the addressed one counts as an error too |
 | `access` | `t_clk_q_ns`, `select_lead_ps` | whole macro: reads of row 15 walking the four groups with every Q bit changing, a write toggling every bit in the same cycles, a read and write of one word in one cycle (must return the old word) and its read-back, then an unserved cycle whose address and data point at a victim word, and a step of RE and WE that reads the victim back; Q must hold through the unserved cycle. The select lead is the shortest time from the old group's SLSEL falling to the new read wordline rising, both through VDDP/2, over the seven group changes |
 | `droop` | `unselected_mv`, `lead_ps` | one column with its drivers and loads and the header block, first read after deselection about 195 ps ahead of the wordline (shorter than the macro's worst lead), every cell of the read row storing 1 |
-| `register` | `errors`, `gap_ps`, `clk_q_ps`, `setup_ps`, `hold_ps`, `input_setup_ps`, `input_hold_ps` | one register with its clock and data buffers and its loads: captures with 0.3 ns of setup, D moved 0.2 ns after the edge, clears at each clock level, and the gap between the clock phases at both edges; then setup and hold searched at the pins of an address register and the write-enable register, with their input delays, behind the macro's clock buffer and load |
+| `register` | `errors`, `gap_ps`, `clk_q_ps`, `setup_ps`, `hold_ps`, `input_setup_ps`, `input_hold_ps` | one register with its clock and data buffers and its loads: captures with 0.3 ns of setup, D moved 0.2 ns after the edge, clears at each clock level, and the gap between the clock phases at both edges; then setup and hold searched at the pins of an address register and the write-enable register, with their input delays, behind the macro's clock buffer and load (only when the first run reads every Q and QB right, since a register that fails has no timing to search) |
 | `slice` | `read_margin_ps`, `write_margin_ps`, `errors` | one column group (four drawn columns) with the row decoders, write block, readout and header: a write flipping a whole word and a row-15 read of 1111 after a group change, for the mismatch rows |
 | `column` | `t_read_ns` | the drawn column alone (in its own configuration): far-cell read from RWL15 to SO |
 | `power` | `active_uw`, `wrong_bits` | whole macro, 16 cycles of random addresses and data on both ports after four warm-up cycles, every read checked |
