@@ -490,6 +490,20 @@ Model decks started outside their run folder
    (one thread, the kit's compiled models and the 2 ns operating-point
    transient). ngspice is now started in the run folder.
 
+Stale word on Q after a reset cut a read
+   Played at the pins of the model with the tt fit, the sequencer testbench
+   counted five failures in its random run, each a word on Q after a reset
+   where 0000 was due. A reset that came within the access time of a served
+   read turned the clamps on and cleared the output register, but the
+   read's delayed update of that register still landed, so the aborted read
+   showed on Q when the clamps let go. In the macro the clamps clear the
+   output register and hold the decoders off, so Q stays 0000 until the
+   next read. Each output bit of the model now lands with the number of its
+   read, and a bit of a read taken before the clamps last came on is
+   dropped. The model's cycle files of the clean-clone run of 438d1d2,
+   replayed at tt, ss and ff with that run's fitted parameters, print the
+   same figures as before.
+
 Open failures
 -------------
 

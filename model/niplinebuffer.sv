@@ -119,8 +119,22 @@ module niplinebuffer (
 
     assign Q = clamp ? 4'b0000 : q_register;
 
-    always @(posedge clamp)
+    // Output bits land with the number of their read
+    // The clamps clear the output register and abort a read in flight, so a bit
+    // of a read taken before the clamps last came on is dropped when it lands.
+    logic [3:0][64:0] landing;
+    longint           cleared_after = 0;
+
+    always @(posedge clamp) begin
+        cleared_after = reads;
         q_register <= 4'b0000;
+    end
+
+    for (genvar index = 0; index < 4; index++) begin : output_bit
+        always @(landing[index])
+            if (landing[index][64:1] > cleared_after)
+                q_register[index] <= landing[index][0];
+    end
 
     // Accesses
     // The enable registers load only while READY is high and are cleared while the
@@ -165,7 +179,7 @@ module niplinebuffer (
             start = (vddp_ready_ns > $realtime) ? vddp_ready_ns - $realtime : 0.0;
             for (int bit_index = 0; bit_index < 4; bit_index++)
                 if (word[bit_index] !== q_register[bit_index])
-                    q_register[bit_index] <= #(start + access_ns(word[bit_index] === 1'b1)) word[bit_index];
+                    landing[bit_index] <= #(start + access_ns(word[bit_index] === 1'b1)) {reads, word[bit_index]};
         end
 
         // read before write
