@@ -436,6 +436,40 @@ proc model::icarus {run_dir parameters cycles {extra {}}} {
     return $result
 }
 
+# The sequencer's own testbench at the pins of the model, as its failures
+proc model::sequencer {run_dir parameters} {
+    variable root
+    set image [file join $run_dir sequencer_model.vvp]
+    if {[catch {exec iverilog -g2012 -DMODEL -o $image [file join $root rtl nlb_sleep_seq.sv] \
+            [file join $root model niplinebuffer.sv] [file join $root tb nlb_sleep_seq_tb.sv] 2>@1} message]} {
+        error "the sequencer testbench did not compile on the model: $message"
+    }
+    set arguments {}
+    dict for {name value} $parameters {
+        lappend arguments +$name=$value
+    }
+    if {[catch {exec vvp -n $image {*}$arguments 2>@1} output]} {
+        error "the sequencer testbench failed on the model: $output"
+    }
+    write_file [file join $run_dir sequencer_model.log] $output
+    return [sequencer_failures $output]
+}
+
+# Failures of a testbench run, which counts only if it checked reads
+proc model::sequencer_failures {output} {
+    foreach name {reads_checked failures} {
+        set lines [regexp -all -inline -line "^$name = (\\d+)\$" $output]
+        if {[llength $lines] != 2} {
+            error "the sequencer testbench printed no single '$name' line"
+        }
+        set count($name) [lindex $lines 1]
+    }
+    if {!$count(reads_checked)} {
+        error "the sequencer testbench checked no read"
+    }
+    return $count(failures)
+}
+
 # A cycle table as a cycle file for the model's testbench, with the read of
 # each cycle checked against the memory that the table writes, or only the
 # reads of the cycles listed
@@ -516,6 +550,9 @@ proc model::main {} {
     }
     close $channel
 
+    # sequencer testbench on the model
+    set sequencer_failures [sequencer $run_dir $fitted]
+
     # model: read energy, as the difference between runs of 64 and 32 reads,
     # so that the reset and the closing cycles drop out
     foreach count {32 64} {
@@ -576,6 +613,7 @@ proc model::main {} {
     lassign [check::access_of $table $memory $waves] transistor_access bits
     set transistor_access [expr {$transistor_access * 1e9}]
 
+    puts "sequencer_failures = $sequencer_failures"
     puts "e_read_pj = $e_read"
     puts "t_wake_ns = $wake"
     foreach blanking {idle sleep} {

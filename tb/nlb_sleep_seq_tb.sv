@@ -1,6 +1,13 @@
 `timescale 1ns/1ps
 
-// Self-checking testbench of the sleep sequencer
+// Self-checking testbench of the sleep sequencer, on the RTL or, with MODEL defined,
+// at the pins of the macro model
+`ifdef MODEL
+`define GATED_CLOCK dut.sequencer.gclk
+`else
+`define GATED_CLOCK dut.gclk
+`endif
+
 module nlb_sleep_seq_tb;
 
     localparam realtime PERIOD = 10.0;
@@ -17,10 +24,29 @@ module nlb_sleep_seq_tb;
     int served = 0;
     int gclk_falls = 0;
 
+`ifdef MODEL
+    logic       RE = 1'b0;
+    logic [5:0] RA = 6'd0;
+    logic       WE = 1'b0;
+    logic [5:0] WA = 6'd0;
+    logic [3:0] D = 4'd0;
+    wire  [3:0] Q;
+    wire        VPWR = 1'b1;
+    wire        VSS = 1'b0;
+
+    niplinebuffer dut (
+        .CLK(CLK), .RE(RE), .RA(RA), .WE(WE), .WA(WA), .D(D), .SLEEP(SLEEP), .RST_N(RST_N),
+        .Q(Q), .READY(READY), .VPWR(VPWR), .VSS(VSS)
+    );
+
+    assign HEADER_OFF = dut.header_off;
+    assign CLAMP = dut.clamp;
+`else
     nlb_sleep_seq dut (
         .CLK(CLK), .RST_N(RST_N), .SLEEP(SLEEP),
         .HEADER_OFF(HEADER_OFF), .CLAMP(CLAMP), .READY(READY)
     );
+`endif
 
     // CLK rises at 5 ns and falls on every multiple of the period
     always #(PERIOD / 2) CLK = ~CLK;
@@ -116,7 +142,7 @@ module nlb_sleep_seq_tb;
     realtime gclk_fall = -1.0;
     bit      fall_in_reset;
 
-    always @(negedge dut.gclk) begin
+    always @(negedge `GATED_CLOCK) begin
         gclk_falls++;
         gclk_fall = $realtime;
         fall_in_reset = (RST_N !== 1'b1);
@@ -124,10 +150,94 @@ module nlb_sleep_seq_tb;
             fail("gated clock fell away from a CLK falling edge");
     end
 
-    always @(posedge dut.gclk)
+    always @(posedge `GATED_CLOCK)
         if (RST_N === 1'b1 && !fall_in_reset && gclk_fall >= 0.0
             && $realtime - gclk_fall < PERIOD / 2 - 0.001)
             fail($sformatf("gated clock low for %0.3f ns only", $realtime - gclk_fall));
+
+`ifdef MODEL
+    // Data path of the model
+    // The reference memory takes every served access at the rising edge, reads
+    // before writes. Q must show a served read's word at the next edge, and must
+    // read 0000 from a clamp until the next read. A write in a cycle that a reset
+    // clamps may be cut short by the transistors, so its word becomes unknown and
+    // is not checked until it is written again.
+    logic [3:0] reference [0:63];
+    logic [3:0] expected_q = 4'b0000;
+    logic [3:0] read_word;
+    bit         read_open = 1'b0;
+    bit         write_open = 1'b0;
+    logic [5:0] write_address;
+    int         reads_checked = 0;
+    int         traffic_seed = 20240917;
+
+    function automatic int pick(input int limit);
+        return $unsigned($random(traffic_seed)) % limit;
+    endfunction
+
+    initial
+        for (int address = 0; address < 64; address++) begin
+            reference[address] = pick(16);
+            dut.memory[address] = reference[address];
+        end
+
+    // Random accesses, launched with SLEEP
+    always @(posedge CLK) begin
+        #(LAUNCH);
+        RE = pick(4) != 0;
+        RA = pick(64);
+        WE = pick(4) != 0;
+        WA = pick(4) == 0 ? RA : pick(64);
+        D = pick(16);
+    end
+
+    always @(posedge CLK) begin
+        if (read_open) begin
+            expected_q = read_word;
+            read_open = 1'b0;
+            if (^read_word !== 1'bx)
+                reads_checked++;
+        end
+        write_open = 1'b0;
+        if (^expected_q !== 1'bx && Q !== expected_q)
+            fail($sformatf("Q is %b, expected %b", Q, expected_q));
+
+        if (RST_N === 1'b1 && READY === 1'b1) begin
+            if (RE) begin
+                read_word = reference[RA];
+                read_open = 1'b1;
+            end
+            if (WE) begin
+                reference[WA] = D;
+                write_address = WA;
+                write_open = 1'b1;
+            end
+        end
+    end
+
+    always @(posedge CLAMP) begin
+        expected_q = 4'b0000;
+        read_open = 1'b0;
+        if (write_open)
+            reference[write_address] = 4'bxxxx;
+    end
+
+    // Stored words, through every sleep and wake
+    always @(negedge CLK)
+        for (int address = 0; address < 64; address++)
+            if (^reference[address] !== 1'bx && dut.memory[address] !== reference[address])
+                fail($sformatf("word %0d holds %b, expected %b", address, dut.memory[address],
+                               reference[address]));
+
+    initial begin
+        #0.35;
+        forever begin
+            if (CLAMP === 1'b1 && Q !== 4'b0000)
+                fail($sformatf("Q is %b while clamped", Q));
+            #1.0;
+        end
+    end
+`endif
 
     // Stimulus helpers
     task automatic launch(input logic value);
@@ -258,6 +368,9 @@ module nlb_sleep_seq_tb;
         expect_awake("after the random run");
 
         $display("served accesses = %0d", served);
+`ifdef MODEL
+        $display("reads_checked = %0d", reads_checked);
+`endif
         $display("failures = %0d", failures);
         $finish;
     end

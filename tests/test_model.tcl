@@ -253,4 +253,38 @@ test model-wake {wake on the sleep bench's cycles: two edges after release plus 
     list [dict get $result read_errors] [format %.2f [dict get $result wake_ns]]
 } -result {0 22.35}
 
+# Sequencer testbench at the pins of the model
+test model-sequencer-known {no failures, and the same accesses served as on the RTL} -body {
+    set failures [model::sequencer $model_dir $parameters]
+    set output [model::read_file [file join $model_dir sequencer_model.log]]
+    regexp -line {^served accesses = (\d+)$} $output -> served
+    regexp -line {^reads_checked = (\d+)$} $output -> reads
+    list $failures $served $reads
+} -result {0 530 349}
+
+test model-sequencer-late-reads {reads that miss the sense enable fail the testbench} -body {
+    expr {[model::sequencer $model_dir [dict replace $parameters t_bitline_ns 1.2]] > 100}
+} -result 1
+
+test model-sequencer-parameter {a parameter left out stops the testbench} -body {
+    model::sequencer $model_dir [dict remove $parameters t_vddp_ns]
+} -returnCodes error -match glob -result {*parameter t_vddp_ns is not given*}
+
+test model-sequencer-figure {failures of a testbench output} -body {
+    model::sequencer_failures "served accesses = 530\nreads_checked = 349\nfailures = 12\n"
+} -result 12
+
+test model-sequencer-no-figure {an output without its failures line fails} -body {
+    model::sequencer_failures "served accesses = 530\nreads_checked = 349\n"
+} -returnCodes error -result {the sequencer testbench printed no single 'failures' line}
+
+test model-sequencer-garbled {a garbled or repeated failures line fails} -body {
+    list [catch {model::sequencer_failures "reads_checked = 349\nfailures = 1x\n"}] \
+        [catch {model::sequencer_failures "reads_checked = 349\nfailures = 0\nfailures = 3\n"}]
+} -result {1 1}
+
+test model-sequencer-no-reads {a run that checked no read fails} -body {
+    model::sequencer_failures "reads_checked = 0\nfailures = 0\n"
+} -returnCodes error -result {the sequencer testbench checked no read}
+
 file delete -force $scratch

@@ -199,7 +199,7 @@ of the whole macro therefore do not run with `--schematic`.
 | `sleep` | `i_sleep_ua`, `bits_lost`, `t_wake_ns`, `vddp_sleep_v`, `entry_read_errors` | whole macro: a 0000 read at E0 and a 1111 read at E1, both checked, sleep with CLK running, VDDP's largest distance from VSS over the last 100 ns before release, current over the last 100 ns before release, wake with the read presented every cycle and a write held in the unserved cycle, every storage node compared |
 | `sequencer` | `failures`, `reset_unknowns` | self-checking testbench and reset test of the RTL in Icarus |
 | `flow` | `violations`, `slack_slow_ns`, `slack_fast_ns`, `derate_pct` | the sequencer through the ORFS flow, then static timing of the routed design (see Sequencer layout) |
-| `model` | `access_error_pct`, `e_read_pj`, `read_margin_ps`, line-trace figures, `fit_*` | command bench (`benches/model.tcl`): the block and leakage runs that fit the model, the model in Icarus, and a three-read run of the whole macro; see Model below |
+| `model` | `access_error_pct`, `e_read_pj`, `read_margin_ps`, `sequencer_failures`, line-trace figures, `fit_*` | command bench (`benches/model.tcl`): the block and leakage runs that fit the model, the model in Icarus, the sequencer testbench on the model, and a three-read run of the whole macro; see Model below |
 
 ## Model
 
@@ -215,7 +215,9 @@ where the output delay is taken for a rising or a falling bit. The output
 register is clocked by the sense enable, so the wordline and bitline path
 only matters when it comes later than the sense enable, and the register
 then takes the old level: the model counts such a read as late and returns
-X. A read served while VDDP is still charging waits for it.
+X. A read served while VDDP is still charging waits for it. The clamps
+clear the output register, so a read still in flight when they come on
+(after a reset) never reaches Q.
 
 Every cycle with the header on costs `e_idle`, plus `e_read` for a read and
 `e_write` for a write. A cycle with the header off costs the sleep current
@@ -262,6 +264,35 @@ played twice, with the vertical blanking awake and idle and then asleep (SLEEP
 is raised for all of it but the last two cycles, which the wake needs). The
 bench prints the energy per line, the average power at 100 MHz and the share
 of cycles spent asleep for each.
+
+Right after the fit, the bench also runs the sequencer's own testbench
+(`tb/nlb_sleep_seq_tb.sv`) at the pins of the model, with the fitted
+parameters. Compiled with `MODEL` defined, the same source instantiates the
+model in place of the RTL, so we play exactly the scenarios of the
+`sequencer` bench: reset, entry and wake with the timing of each step,
+aborted entries, SLEEP toggling every cycle, resets at every quarter cycle
+and 400 cycles of random SLEEP with occasional resets. READY comes from the
+model's pin, and HEADER_OFF, CLAMP and the gated clock are taken inside the
+model by hierarchical names. On top of the sequencer checks, random reads
+and writes are launched with SLEEP in every cycle, and the testbench keeps a
+reference memory that takes every served access at the rising edge, read
+before write. It checks that:
+
+- Q shows the word of every served read at the next rising edge, and holds
+  it through cycles with no read;
+- Q reads 0000 while CLAMP is on, and from a clamp until the next read;
+- every stored word matches the reference at every falling edge, so a word
+  lost in sleep or written in a cycle that was not served counts at once.
+
+A write in a cycle that a reset clamps may be cut short by the transistors,
+so its word is left unchecked until it is written again (17 writes of the
+run end this way). `sequencer_failures` counts every miss, and
+the bench fails if the testbench printed no figure or checked no read.
+Direct Icarus runs with the parameters fitted at tt, ss and ff in the
+clean-clone run of 438d1d2 gave 0 failures at each, with 530 served
+accesses (as on the RTL) and 349 reads checked, in about 0.3 s of CPU each.
+With the planted fault `sequencer_hold_from_ready` applied to a copy, the
+same testbench counts 584 failures on the model, as on the RTL.
 
 The table gives one run of the model bench at each corner (direct
 `signoff sim ... model --corner NAME` runs on commit ee664b2, three runs
@@ -415,7 +446,10 @@ that failed are all in `signoff/pending`: the tt pattern-0 half stopped with
 "timestep too small" at 342.3 ns, as in every run since f867a84, which left
 `function_tt` and the three pattern rows without a figure, and
 `active_power` read 145.8 uW. The model, flow and sequencer rows come from
-the same run. The commits after 438d1d2 change only the documents.
+the same run. The commits after 438d1d2 change only the documents, the
+PWL writer of the model bench (whose decks are byte-identical), and the
+sequencer testbench on the model with its row `model_sequencer`, which
+that run did not have.
 
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
@@ -445,6 +479,7 @@ the same run. The commits after 438d1d2 change only the documents.
 | `column_read` (column configuration) | 0.7 ns | 0.349 ns tt, 0.620 ns ss, 0.243 ns ff | drawn column alone | met, SIGNOFF PASS |
 | `model_access` | 15 % | 0.18 % tt, 1.14 % ss, 0.05 % ff (3.723 ns model against 3.766 ns at ss) | tt, ss, ff | met, model against the macro with the extracted column |
 | `model_read_margin` | 0 ps or more | 634 ps tt, 468 ps ss, 776 ps ff | tt, ss, ff | met, model block run |
+| `model_sequencer` | 0 failures | 0 at tt, ss and ff, 349 reads checked (direct Icarus runs on the parameters fitted in the run of 438d1d2) | tt, ss, ff | not yet run in a sign-off run, model |
 | `flow_violations` | 0 | 0 (0 DRC, 0 antenna) | ORFS flow | met, routed |
 | `flow_slack_slow` | 0 ns or more | 0.3903 ns (hold, clk group) | slow library | met, routed, 5 % derate |
 | `flow_slack_fast` | 0 ns or more | 0.1028 ns (hold, clk group) | fast library | met, routed, 5 % derate |
