@@ -636,7 +636,13 @@ Whole-macro runs stop with "timestep too small"
    more diverging iterates. For the same reason the maximum step of the
    100 MHz runs stays at 0.1 ns, although ten-cycle runs of the tt
    pattern-0 half on the netlist of d4ab2da put the saving of a 0.25 or
-   0.5 ns step at 5 and 8 %. A longer step was not run on every half.
+   0.5 ns step at 5 and 8 %. A 0.25 ns step was then tried on the eight
+   100 MHz halves at tt, ss, ff and sf (``signoff sim`` on the deck of
+   6bafdf7 with only the step changed, eight runs side by side). The sf
+   1.08 V 0 C pattern-0 half, which runs through with 0.1 ns, stopped at
+   296.9 ns after 23 minutes, and the tt pattern-0 half stopped at
+   442.2 ns instead of 342.3 ns. The other six were ended at 42 minutes
+   with the step rejected, so the 0.1 ns step stays.
 
    A tighter charge tolerance was tried last, because the default
    ``chgtol`` of 1e-14 C is several times the charge that a register node

@@ -541,8 +541,9 @@ specification's last parts allow. A profile of eight cycles at tt puts 87 %
 of the run time in device evaluation, so the cost follows the device count
 and the number of Newton iterations. The maximum step stays at a
 hundredth of the period and at most 0.1 ns, because a longer step leaves
-more diverging Newton iterates at the register edges (design notes,
-Whole-macro runs stop).
+more diverging Newton iterates at the register edges: with 0.25 ns the sf
+1.08 V 0 C pattern-0 half stopped at 296.9 ns (design notes, Whole-macro
+runs stop).
 
 ## Files
 
