@@ -238,7 +238,8 @@ and the run that covers it.
        register clock edges taken in one step (the PSP model has no voltage
        limiting), and whose NaN iterate every retry then starts from. No
        circuit or bench change removes it, so no maximum step longer than
-       a hundredth of the period or than 0.1 ns is taken.
+       a hundredth of the period or than 0.1 ns is taken (with 0.25 ns the
+       sf pattern-0 half stopped at 296.9 ns).
      - every whole-macro run of ``make check`` must complete, which is not
        met: the tt pattern-0 half still stops at 342.3 ns (design notes,
        Whole-macro runs stop, with the traced stop and three attempts); a

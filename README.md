@@ -288,15 +288,15 @@ A write in a cycle that a reset clamps may be cut short by the transistors,
 so its word is left unchecked until it is written again (17 writes of the
 run end this way). `sequencer_failures` counts every miss, and
 the bench fails if the testbench printed no figure or checked no read.
-Direct Icarus runs with the parameters fitted at tt, ss and ff in the
-clean-clone run of 438d1d2 gave 0 failures at each, with 530 served
-accesses (as on the RTL) and 349 reads checked, in about 0.3 s of CPU each.
+The clean-clone run of c3366e3 gave 0 failures at tt, ss and ff, with
+530 served accesses (as on the RTL) and 349 reads checked at each, in
+about 0.3 s of CPU each.
 With the planted fault `sequencer_hold_from_ready` applied to a copy, the
 same testbench counts 584 failures on the model, as on the RTL.
 
 The table gives one run of the model bench at each corner (direct
 `signoff sim ... model --corner NAME` runs on commit ee664b2, three runs
-side by side). The clean-clone run of 438d1d2 printed the same figures. The read access and the wake time come from the model, the
+side by side). The clean-clone runs of 438d1d2 and c3366e3 printed the same figures. The read access and the wake time come from the model, the
 transistor access from the whole macro with the extracted column, and every
 parameter from block runs with the extracted column and schematic
 periphery.
@@ -438,18 +438,17 @@ of the project, and each must make a passing check fail there.
 ## Results
 
 The figures below come from one `.ci/run` (`make check`) on a clean clone
-of commit 438d1d2, unless a row says otherwise. Every column of the macro
+of commit c3366e3, unless a row says otherwise. Every column of the macro
 ran from the extraction of the compact drawn column, and every other block
 is a schematic with estimated wire loads. The column configuration ended
-SIGNOFF PASS. In the macro configuration 24 of 29 rows passed, and the five
+SIGNOFF PASS. In the macro configuration 25 of 30 rows passed, and the five
 that failed are all in `signoff/pending`: the tt pattern-0 half stopped with
 "timestep too small" at 342.3 ns, as in every run since f867a84, which left
 `function_tt` and the three pattern rows without a figure, and
 `active_power` read 145.8 uW. The model, flow and sequencer rows come from
-the same run. The commits after 438d1d2 change only the documents, the
-PWL writer of the model bench (whose decks are byte-identical), and the
-sequencer testbench on the model with its row `model_sequencer`, which
-that run did not have.
+the same run. Every figure that the run of 438d1d2 also printed came out
+the same, to the last digit of `values.csv`. The commits after c3366e3
+change only the documents.
 
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
@@ -479,7 +478,7 @@ that run did not have.
 | `column_read` (column configuration) | 0.7 ns | 0.349 ns tt, 0.620 ns ss, 0.243 ns ff | drawn column alone | met, SIGNOFF PASS |
 | `model_access` | 15 % | 0.18 % tt, 1.14 % ss, 0.05 % ff (3.723 ns model against 3.766 ns at ss) | tt, ss, ff | met, model against the macro with the extracted column |
 | `model_read_margin` | 0 ps or more | 634 ps tt, 468 ps ss, 776 ps ff | tt, ss, ff | met, model block run |
-| `model_sequencer` | 0 failures | 0 at tt, ss and ff, 349 reads checked (direct Icarus runs on the parameters fitted in the run of 438d1d2) | tt, ss, ff | not yet run in a sign-off run, model |
+| `model_sequencer` | 0 failures | 0 at tt, ss and ff, 349 reads checked | tt, ss, ff | met, model with the parameters fitted at each corner |
 | `flow_violations` | 0 | 0 (0 DRC, 0 antenna) | ORFS flow | met, routed |
 | `flow_slack_slow` | 0 ns or more | 0.3903 ns (hold, clk group) | slow library | met, routed, 5 % derate |
 | `flow_slack_fast` | 0 ns or more | 0.1028 ns (hold, clk group) | fast library | met, routed, 5 % derate |
@@ -496,7 +495,7 @@ each patch to a copy and reran its row: the column fault was caught by LVS
 in the column configuration, the register fault by `register_function` at
 the five corners, the sequencer fault by `sequencer_bench`, and the
 sense-delay fault by `model_read_margin` at tt, ss and ff. The fault
-reruns ran after the last pattern halves and added about 5 minutes to the
+reruns ran after the last pattern halves and added 4.9 minutes to the
 run.
 
 ## Simulation cost
@@ -506,37 +505,39 @@ them in the input delays, and every column carries 738 extracted
 capacitors. Every run uses Gear with KLU, a current tolerance of 1e-10 A,
 a maximum step of one hundredth of the period and at most 0.1 ns, and a
 2 ns transient for its operating point. The figures below come from the
-clean-clone run of 438d1d2 (ngspice `rusage all` in each log, or the times
+clean-clone run of c3366e3 (ngspice `rusage all` in each log, or the times
 of the run files where a deck has no `rusage`), with up to eight runs side
 by side and nothing else on the machine. The last column gives the same
-runs in the clean-clone run of f867a84.
+runs in the clean-clone run of 438d1d2.
 
-| Run | CPU minutes | Timepoints a cycle | Newton iterations a timepoint | f867a84 |
+| Run | CPU minutes | Timepoints a cycle | Newton iterations a timepoint | 438d1d2 |
 |---|---|---|---|---|
-| pattern halves, 100 MHz (nine complete) | 44.6 to 51.7 each, 444.3 in all | 151 to 173 | 4.4 to 4.8 | 37.1 to 41.5 each, 347.3 in all |
-| pattern half, tt pattern 0 (stopped at 342.3 ns) | 27.4 | | | 19.1 |
-| stretch halves, 50 MHz, 0.1 ns step | 59.8 and 59.5 | 244 | 3.6 | 19.0 and 40.6 (0.2 ns step, both stopped) |
-| access, ss 0 and 85 C, ff 85 C, 12 cycles | 8.1, 8.0, 7.7 | 152 to 170 | 4.3 to 4.7 | 6.8, 6.5, 6.4 |
-| power, tt, 22 cycles | 16.7 | 173 | 4.7 | 14.0 |
-| sleep, ss, ff and sf, 26 cycles | 12.2, 12.0, 10.8 | 133 to 140 | 3.3 to 3.5 | 9.0, 9.6, 9.5 |
-| slice, 60 mismatch samples | 65.8 in all | | | 50.4 |
-| register, five corners | 15.2 | | | 13.0 |
-| droop, 30 samples | 7.5 in all | | | 6.7 |
-| model, tt, ss and ff (block, leakage and three-read macro runs) | 7.8, 7.9, 7.2 | | | not built |
-| flow (ORFS and timing, one core) | about 1.6 | | | not built |
-| planted faults (register at five corners, sense delay at three, sequencer) | 29.9 in all | | | 12.6 |
+| pattern halves, 100 MHz (nine complete) | 44.9 to 49.5 each, 418.3 in all | 151 to 173 | 4.4 to 4.8 | 44.6 to 51.7 each, 444.3 in all |
+| pattern half, tt pattern 0 (stopped at 342.3 ns) | 22.7 | | | 27.4 |
+| stretch halves, 50 MHz, 0.1 ns step | 53.7 and 53.8 | 244 | 3.6 | 59.8 and 59.5 |
+| access, ss 0 and 85 C, ff 85 C, 12 cycles | 7.6, 7.9, 7.7 | 152 to 170 | 4.3 to 4.7 | 8.1, 8.0, 7.7 |
+| power, tt, 22 cycles | 15.9 | 173 | 4.7 | 16.7 |
+| sleep, ss, ff and sf, 26 cycles | 11.1, 11.2, 11.3 | 133 to 140 | 3.3 to 3.5 | 12.2, 12.0, 10.8 |
+| slice, 60 mismatch samples | 70.1 in all | | | 65.8 |
+| register, five corners | 15.4 | | | 15.2 |
+| droop, 30 samples | 8.3 in all | | | 7.5 |
+| model, tt, ss and ff (block, leakage and three-read macro runs) | 7.4, 7.3, 7.2 | | | 7.8, 7.9, 7.2 |
+| flow (ORFS and timing, one core) | 1.4 | | | about 1.6 |
+| planted faults (register at five corners, sense delay at three, sequencer) | 10.8 in all | | | 24.1 |
 
-The runs add up to about 808 CPU-minutes, and `.ci/run` took 112.1
-minutes on eight cores (`make check` 112.0), against 79.0 for f867a84. The
-faults ran one after another at the end and took 9.7 minutes of that. The
-100 MHz halves took the same Newton iterations as in the run of f867a84
-(about 52,700 for tt pattern 1) but 20 to 25 % more CPU time, so this
-machine ran slower than on that day. The rest of the growth is the 0.1 ns
-step of the stretch halves (about 60 CPU-minutes), the model bench (about
-23) and the sense-delay fault. The wall time is set by two waves of
-pattern halves: eight runs start together, and the last four halves start
-only when the first 100 MHz halves end, after about 52 minutes here. The
-run is over the 100 minutes that CI should keep, and over the 90 that the
+The runs add up to about 749 CPU-minutes (742 minutes of user time for
+the whole of `.ci/run`), and `.ci/run` took 101.4 minutes on eight cores,
+against 112.1 for 438d1d2. The 100 MHz halves took the same Newton
+iterations as in that run but about 6 % less CPU time, so the machine ran
+faster than on that day. The faults now take 4.9 minutes at the end
+instead of 9.7, because the register bench stops after its first run once
+Q or QB reads wrong, so its fault rerun costs 0.6 minutes a corner instead
+of about 3. (The 29.9 minutes given for the faults of 438d1d2 counted the
+sense-delay rerun's wall time on top of its runs.) The wall time is set by
+two waves of pattern halves: eight runs start together, and the last
+three halves start only when the first 100 MHz halves end, after 45 to
+46 minutes here, and the last one ended at 94.7 minutes. The run is just
+over the 100 minutes that CI should keep, and over the 90 that the
 specification's last parts allow. A profile of eight cycles at tt puts 87 %
 of the run time in device evaluation, so the cost follows the device count
 and the number of Newton iterations. The maximum step stays at a
