@@ -406,6 +406,15 @@ proc model::complete {waves stop} {
     }
 }
 
+# Fitted parameters as plusargs
+proc model::plusargs {parameters} {
+    set arguments {}
+    dict for {name value} $parameters {
+        lappend arguments +$name=$value
+    }
+    return $arguments
+}
+
 # The model in Icarus on one cycle file, as a dict of what it prints
 proc model::icarus {run_dir parameters cycles {extra {}}} {
     variable root
@@ -416,11 +425,7 @@ proc model::icarus {run_dir parameters cycles {extra {}}} {
             error "the model did not compile: $message"
         }
     }
-    set arguments [list +cycles=$cycles]
-    dict for {name value} $parameters {
-        lappend arguments +$name=$value
-    }
-    if {[catch {exec vvp -n $image {*}$arguments {*}$extra 2>@1} output]} {
+    if {[catch {exec vvp -n $image +cycles=$cycles {*}[plusargs $parameters] {*}$extra 2>@1} output]} {
         error "the model failed on [file tail $cycles]: $output"
     }
     write_file [file join $run_dir [file rootname [file tail $cycles]].log] $output
@@ -444,11 +449,7 @@ proc model::sequencer {run_dir parameters} {
             [file join $root model niplinebuffer.sv] [file join $root tb nlb_sleep_seq_tb.sv] 2>@1} message]} {
         error "the sequencer testbench did not compile on the model: $message"
     }
-    set arguments {}
-    dict for {name value} $parameters {
-        lappend arguments +$name=$value
-    }
-    if {[catch {exec vvp -n $image {*}$arguments 2>@1} output]} {
+    if {[catch {exec vvp -n $image {*}[plusargs $parameters] 2>@1} output]} {
         error "the sequencer testbench failed on the model: $output"
     }
     write_file [file join $run_dir sequencer_model.log] $output
