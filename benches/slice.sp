@@ -275,6 +275,7 @@ Cw_q3 q3_load 0 2f $ wire load
 .tran 50p {period_ns*2.1e-9} 0 {period_ns*1e-11}
 .save v(VDDP) v(CLK) v(REN) v(RWL15) v(WWL60) v(xreadout.sae)
 + v(SO0) v(SO4) v(SO8) v(SO12) v(Q0) v(Q1) v(Q2) v(Q3)
++ v(xreadout.mux0) v(xreadout.mux1) v(xreadout.mux2) v(xreadout.mux3)
 + v(xcol0.xcell15.q) v(xcol4.xcell15.q) v(xcol8.xcell15.q) v(xcol12.xcell15.q)
 + v(xcol0.xcell15.qb) v(xcol4.xcell15.qb) v(xcol8.xcell15.qb) v(xcol12.xcell15.qb)
 
@@ -382,6 +383,20 @@ if so_up < 0
 end
 let so_last = max(so_last, so_up)
 
+* mux outputs at the register inputs
+* The last rise is taken, so an early glitch cannot stand in for the data.
+* The four registers clock on xreadout.sae itself, where sae_e1 is taken.
+let mux_last = -1
+foreach bit 0 1 2 3
+  let mux_up = -1
+  meas tran mux_up when v(xreadout.mux$bit)=$&half rise=last from=$&e1
+  if mux_up < e1
+    echo "slice: mux output of bit $bit did not rise"
+    quit 1
+  end
+  let mux_last = max(mux_last, mux_up)
+end
+
 * Q must hold 0000 from the E0 read and 1111 from the E1 read. Each is
 * checked from half a period after its edge, the read access limit at
 * 100 MHz, until the next capture or the end of the run.
@@ -406,10 +421,12 @@ foreach bit 0 1 2 3
   end
 end
 
-let read_margin_ps = 1e12*(sae_e1 - so_last)
+let read_margin_ps = 1e12*(sae_e1 - mux_last)
+let sense_margin_ps = 1e12*(sae_e1 - so_last)
 let write_margin_ps = 1e12*(wwl_fall - flip_last)
 let write_pulse_ps = 1e12*(wwl_fall - wwl_rise)
 echo "read_margin_ps = $&read_margin_ps"
+echo "sense_margin_ps = $&sense_margin_ps"
 echo "write_margin_ps = $&write_margin_ps"
 echo "errors = $&errors"
 echo "write_pulse_ps = $&write_pulse_ps"
