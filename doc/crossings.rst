@@ -67,10 +67,13 @@ paths in a seventh of the time. Nothing here gates CI.
 Results
 -------
 
-The register, droop and slice figures come from ``make crossings`` with
-``CROSS_BENCHES="register droop slice"`` on the netlist with the input
-delays, the droop bench's 191 to 198 ps select lead and a current tolerance
-of 1e-10 A (the netlist of the clean-clone run in the README). The sleep
+The register and droop figures come from ``make crossings`` with
+``CROSS_BENCHES="register droop"`` on the netlist with the input delays,
+the droop bench's 191 to 198 ps select lead and a current tolerance of
+1e-10 A. The slice figures come from ``make crossings`` with
+``CROSS_BENCHES=slice`` on the same netlist (cfe7207), after the read margin
+was moved to the column-mux outputs where the output registers take their
+data; the old figure at the sense inverters is given in parentheses. The sleep
 figures come from ``make crossings`` with ``CROSS_BENCHES=sleep`` on the
 same netlist (be8a03f), all eight runs complete. Every column ran from its
 extraction.
@@ -81,63 +84,63 @@ extraction.
    * - Corner
      - Register errors, phase gap, hold at the pins
      - Droop
-     - Read margin
+     - Read margin at the mux (at the sense inverter)
      - Write margin
      - Slice errors
      - Sleep current, bits lost, wake
    * - ss_1v32_0c
      - 0, 22.1 ps, -146 ps
      - 9.8 mV
-     - 635 ps
+     - 522 ps (635 ps)
      - 1732 ps
      - 0
      - 0.094 uA, 0, 22.3 ns
    * - ss_1v08_85c
      - 0, 37.3 ps, -277 ps
      - 4.8 mV
-     - 1062 ps
+     - 868 ps (1062 ps)
      - 3034 ps
      - 0
      - 0.338 uA, 0, 23.8 ns
    * - ff_1v08_85c
      - 0, 17.3 ps, -223 ps
      - 8.3 mV
-     - 1002 ps
+     - 897 ps (1002 ps)
      - 2317 ps
      - 0
      - 0.497 uA, 0, 22.7 ns
    * - ff_1v08_0c
      - 0, 12.8 ps, -161 ps
      - 8.1 mV
-     - 737 ps
+     - 617 ps (737 ps)
      - 1729 ps
      - 0
      - 0.088 uA, 0, 22.4 ns
    * - sf_1v32_85c
      - 0, 16.6 ps, -181 ps
      - 11.4 mV
-     - 888 ps
+     - 804 ps (888 ps)
      - 2053 ps
      - 0
      - 0.046 uA, 0, 22.3 ns
    * - fs_1v08_0c
      - 0, 13.0 ps, -173 ps
      - 7.4 mV
-     - 772 ps
+     - 613 ps (772 ps)
      - 2046 ps
      - 0
      - 0.325 uA, 0, 22.9 ns
    * - ss_1v08_0c_bcs
      - 0, 32.8 ps, -194 ps
      - 5.2 mV
-     - 704 ps
+     - 504 ps (704 ps)
      - 2358 ps
      - 0
      - 0.319 uA, 0, 23.5 ns
    * - ff_1v32_85c_wcs
      - 0, 15.9 ps, -174 ps
      - 12.7 mV
-     - 871 ps
+     - 804 ps (871 ps)
      - 1927 ps
      - 0
      - 0.592 uA, 0, 22.0 ns
@@ -146,8 +149,10 @@ On the current netlist no block failed a check at the crossed corners. Every reg
 right, with its phases apart by 12.8 ps or more (ff 1.08 V 0 C) and a hold
 time at the pins of -146 ps or less (ss 1.32 V 0 C), the unselected bitline
 drooped 12.7 mV at most, the slice read 1111 right everywhere with the
-sense enable at least 635 ps after the last sense-inverter trip (ss 1.32 V
-0 C, where the sense chain is fastest against the cells), and every write
+sense enable at least 504 ps after the last column-mux output reached its
+register (ss 1.08 V 0 C with best-case passives) and at least 635 ps after
+the last sense-inverter trip (ss 1.32 V 0 C, where the sense chain is
+fastest against the cells), and every write
 ended at least 1729 ps after the cell flipped. No stored bit changed through
 sleep and wake in any sleep run, VDDP was within 0.55 mV of VSS before each
 release, and both entry reads were right everywhere. The worst sleep
