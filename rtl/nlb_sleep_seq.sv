@@ -14,8 +14,9 @@ module nlb_sleep_seq (
     output logic READY
 );
 
-    // Bit 2 is set in ASLEEP alone, so HEADER_OFF is one gate and drops as soon as
-    // SLEEP falls. Unused codes return through WAKE.
+    // Unused codes and every code with bit 2 set keep the clamps on, and only
+    // ASLEEP turns the header off, so a state upset or a SLEEP change racing bits 2
+    // and 0 at an edge can cost a wake but never leaves the header off unclamped.
     typedef enum logic [2:0] {
         AWAKE  = 3'b000,
         ENTRY1 = 3'b001,
@@ -26,15 +27,21 @@ module nlb_sleep_seq (
 
     state_t state;
     state_t state_next;
+    logic   awake_settled;
+    logic   asleep_settled;
     logic   hold;
     logic   gclk;
     logic   clamp_q;
     logic   ready_q;
+    logic   asleep_clamped;
 
     // Clock hold
-    // hold comes from settled states and SLEEP alone, which change only while CLK is
-    // high. The gate therefore opens and closes in the high phase, with no runt.
-    assign hold = (state == AWAKE && !SLEEP) || (state == ASLEEP && SLEEP);
+    // hold comes from rising-edge registers and SLEEP alone, which change only while
+    // CLK is high, so the gate opens and closes in the high phase with no runt. The
+    // settled flags hold the clock only once the falling-edge outputs match the
+    // stable state, which an upset into AWAKE or ASLEEP would otherwise freeze.
+    assign hold = (state == AWAKE && !SLEEP && awake_settled)
+               || (state == ASLEEP && SLEEP && asleep_settled);
 
 `ifdef SYNTHESIS
     (* keep *)
@@ -45,7 +52,7 @@ module nlb_sleep_seq (
 
     // Next state, WAKE unless stated
     // WAKE is left only once its falling edge has been taken. A reset released in
-    // the low phase would otherwise reach AWAKE, hold the clock and leave CLAMP on.
+    // the low phase would otherwise reach AWAKE with CLAMP still on.
     always_comb begin
         state_next = WAKE;
         case (state)
@@ -61,10 +68,15 @@ module nlb_sleep_seq (
 
     // Reset enters WAKE, like an ordinary wake
     always_ff @(posedge gclk or negedge RST_N)
-        if (!RST_N)
+        if (!RST_N) begin
             state <= WAKE;
-        else
+            awake_settled <= 1'b0;
+            asleep_settled <= 1'b0;
+        end else begin
             state <= state_next;
+            awake_settled <= state_next == AWAKE && ready_q && !clamp_q;
+            asleep_settled <= state_next == ASLEEP && clamp_q && !ready_q;
+        end
 
     // Falling-edge outputs
     always_ff @(negedge gclk or negedge RST_N)
@@ -72,11 +84,24 @@ module nlb_sleep_seq (
             clamp_q <= 1'b1;
             ready_q <= 1'b0;
         end else begin
-            clamp_q <= (state == ENTRY2) || (state == ASLEEP);
-            ready_q <= (state == AWAKE) || (state == WAKE);
+            clamp_q <= state[2] || state == ENTRY2;
+            ready_q <= state == AWAKE || state == WAKE;
         end
 
-    assign HEADER_OFF = state[2] & SLEEP;
+    // Header gate
+    // The clamp register gates the header too, so no forced code turns it off
+    // before the clamps are on. CLAMP falls only outside ASLEEP, where HEADER_OFF
+    // is already low. The last gate is a kit cell taking SLEEP, so the header
+    // turns on one gate after SLEEP falls whatever abc makes of the decode.
+    assign asleep_clamped = state == ASLEEP && clamp_q;
+
+`ifdef SYNTHESIS
+    (* keep *)
+    sg13g2_and2_1 header_gate (.X(HEADER_OFF), .A(SLEEP), .B(asleep_clamped));
+`else
+    assign HEADER_OFF = SLEEP && asleep_clamped;
+`endif
+
     assign CLAMP      = clamp_q;
     assign READY      = ready_q;
 

@@ -42,6 +42,7 @@ puts $channel [join [list \
     "read_liberty -lib $liberty" \
     "read_slang -D SYNTHESIS $rtl" \
     "hierarchy -check -top $top" \
+    "setattr -set keep 1 w:state" \
     "synth -top $top -flatten -nofsm" \
     "dfflibmap -liberty $liberty" \
     "opt_merge" \

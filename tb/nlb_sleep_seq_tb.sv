@@ -3,10 +3,11 @@
 // Self-checking testbench of the sleep sequencer, on the RTL or, with MODEL defined,
 // at the pins of the macro model
 `ifdef MODEL
-`define GATED_CLOCK dut.sequencer.gclk
+`define SEQUENCER dut.sequencer
 `else
-`define GATED_CLOCK dut.gclk
+`define SEQUENCER dut
 `endif
+`define GATED_CLOCK `SEQUENCER.gclk
 
 module nlb_sleep_seq_tb;
 
@@ -59,25 +60,33 @@ module nlb_sleep_seq_tb;
 
     // Reference model
     // It counts the rising edges that saw SLEEP high and leaves the wake step only
-    // after a falling edge, written apart from the RTL's state encoding.
+    // after a falling edge, written apart from the RTL's state encoding. A stray
+    // step stands for an unused code, which keeps the clamps on and starts a wake.
     int   level = 0;
     bit   waking = 1'b1;
     bit   woken = 1'b0;
+    bit   stray = 1'b0;
     logic ready_model = 1'b0;
     logic clamp_model = 1'b1;
-    wire  header_model = (level == 3) && SLEEP;
+    wire  header_model = (level == 3) && SLEEP && clamp_model;
 
     always @(negedge RST_N) begin
         level = 0;
         waking = 1'b1;
         woken = 1'b0;
+        stray = 1'b0;
         ready_model = 1'b0;
         clamp_model = 1'b1;
     end
 
     always @(posedge CLK)
         if (RST_N === 1'b1) begin
-            if (waking) begin
+            if (stray) begin
+                stray = 1'b0;
+                level = 0;
+                waking = 1'b1;
+                woken = 1'b0;
+            end else if (waking) begin
                 if (woken)
                     waking = 1'b0;
             end else if (SLEEP) begin
@@ -90,13 +99,39 @@ module nlb_sleep_seq_tb;
             end
         end
 
+    task automatic model_fall();
+        ready_model = (level == 0);
+        clamp_model = (level >= 2);
+        if (waking)
+            woken = 1'b1;
+    endtask
+
     always @(negedge CLK)
-        if (RST_N === 1'b1) begin
-            ready_model = (level == 0);
-            clamp_model = (level >= 2);
-            if (waking)
-                woken = 1'b1;
-        end
+        if (RST_N === 1'b1)
+            model_fall();
+
+    // Model step for a code written into the state register. A forced WAKE
+    // leaves at the next rising edge if READY and CLAMP already show a wake.
+    task automatic model_follow(input logic [2:0] code);
+        stray = 1'b0;
+        waking = 1'b0;
+        woken = 1'b0;
+        case (code)
+            3'b000: level = 0;
+            3'b001: level = 1;
+            3'b011: level = 2;
+            3'b111: level = 3;
+            3'b010: begin
+                level = 0;
+                waking = 1'b1;
+                woken = ready_model && !clamp_model;
+            end
+            default: begin
+                level = 2;
+                stray = 1'b1;
+            end
+        endcase
+    endtask
 
     // Output comparison, ten samples a cycle, clear of every stimulus instant
     initial begin
@@ -135,25 +170,47 @@ module nlb_sleep_seq_tb;
     always @(negedge RST_N)
         access_end = -1.0;
 
+    // The header may be off only with the clamps on
+    always @(CLK)
+        if (RST_N === 1'b1 && HEADER_OFF !== 1'b0 && CLAMP !== 1'b1)
+            fail($sformatf("HEADER_OFF %b with CLAMP %b", HEADER_OFF, CLAMP));
+
     // Clock gate
     // A low phase of the gated clock shorter than CLK's is a runt, and a falling
     // edge away from CLK's falling edge shortens the high phase. Both are checked
-    // outside reset, which may drop the gate at any instant.
+    // outside reset and state upsets, which may drop the gate at any instant.
     realtime gclk_fall = -1.0;
-    bit      fall_in_reset;
+    realtime upset_time = -1.0;
+    bit      fall_excused;
 
     always @(negedge `GATED_CLOCK) begin
         gclk_falls++;
         gclk_fall = $realtime;
-        fall_in_reset = (RST_N !== 1'b1);
-        if (!fall_in_reset && $realtime - PERIOD * $floor($realtime / PERIOD) > 0.001)
+        fall_excused = (RST_N !== 1'b1) || $realtime == upset_time;
+        if (!fall_excused && $realtime - PERIOD * $floor($realtime / PERIOD) > 0.001)
             fail("gated clock fell away from a CLK falling edge");
     end
 
     always @(posedge `GATED_CLOCK)
-        if (RST_N === 1'b1 && !fall_in_reset && gclk_fall >= 0.0
+        if (RST_N === 1'b1 && !fall_excused && gclk_fall >= 0.0
             && $realtime - gclk_fall < PERIOD / 2 - 0.001)
             fail($sformatf("gated clock low for %0.3f ns only", $realtime - gclk_fall));
+
+    // State upset
+    // The code is written bit by bit, which the enum type of the register needs.
+    // An upset may clamp an access in flight, as a reset may, and a gate that it
+    // opens in the low phase gives a falling edge at once, which the model takes
+    // as well.
+    task automatic upset(input logic [2:0] code);
+        upset_time = $realtime;
+        access_end = -1.0;
+        model_follow(code);
+        for (int bit_index = 0; bit_index < 3; bit_index++)
+            `SEQUENCER.state[bit_index] = code[bit_index];
+        #0.01;
+        if (gclk_fall == upset_time)
+            model_fall();
+    endtask
 
 `ifdef MODEL
     // Data path of the model
@@ -354,6 +411,42 @@ module nlb_sleep_seq_tb;
             cycles(4);
             expect_awake($sformatf("after reset at %0.1f ns into the sequence", 0.3 + 2.5 * offset));
         end
+
+        // Every code written into the state register awake, in each entry step,
+        // asleep and in the wake step, in the high and the low phase. With SLEEP
+        // low the sequencer must serve again within three rising edges, hold its
+        // clock, and then sleep and wake as usual.
+        for (int context_index = 0; context_index < 5; context_index++)
+            for (logic [3:0] code = 0; code < 8; code++)
+                for (int phase = 0; phase < 2; phase++) begin
+                    case (context_index)
+                        1: launch(1'b1);
+                        2: repeat (2) launch(1'b1);
+                        3: begin
+                            repeat (4) launch(1'b1);
+                            cycles(2);
+                        end
+                        4: begin
+                            repeat (4) launch(1'b1);
+                            cycles(2);
+                            launch(1'b0);
+                        end
+                        default: ;
+                    endcase
+                    cycles(1);
+                    #(phase == 0 ? 1.3 : 6.3) upset(code[2:0]);
+                    launch(1'b0);
+                    cycles(3);
+                    expect_awake($sformatf("3 cycles after an upset to %03b in context %0d, phase %0d",
+                                           code[2:0], context_index, phase));
+                    expect_idle(2, "awake after an upset");
+                    repeat (4) launch(1'b1);
+                    if (HEADER_OFF !== 1'b1 || CLAMP !== 1'b1 || READY !== 1'b0)
+                        fail($sformatf("not asleep after an upset to %03b", code[2:0]));
+                    launch(1'b0);
+                    cycles(3);
+                    expect_awake($sformatf("after the sleep that followed an upset to %03b", code[2:0]));
+                end
 
         // Random SLEEP with occasional resets
         for (int cycle = 0; cycle < 400; cycle++) begin

@@ -260,7 +260,7 @@ test model-sequencer-known {no failures, and the same accesses served as on the 
     regexp -line {^served accesses = (\d+)$} $output -> served
     regexp -line {^reads_checked = (\d+)$} $output -> reads
     list $failures $served $reads
-} -result {0 530 349}
+} -result {0 1392 981}
 
 test model-sequencer-late-reads {reads that miss the sense enable fail the testbench} -body {
     expr {[model::sequencer $model_dir [dict replace $parameters t_bitline_ns 1.2]] > 100}
