@@ -32,7 +32,7 @@ Cw_h HEADER_OFF 0 5f $ wire load
 Cw_c CLAMP 0 5f $ wire load
 Cw_r READY 0 5f $ wire load
 
-.save v(vpwr) v(header_off) v(clamp) v(xdut.state_0) v(xdut.state_1) v(xdut.state_2)
+.save v(header_off) v(clamp) v(xdut.state_0) v(xdut.state_1) v(xdut.state_2)
 
 .control
 * Each mode runs five coarse points 80 ps apart, leads in ps of SLEEP's
