@@ -15,15 +15,20 @@ namespace eval model {
     variable stop 9.05
     variable access_stop 5.1
 
-    # Timeline of the leakage run, in ns, with sleep as long as in the sleep bench
+    # Timeline of the leakage run, in ns. CLK runs at 100 MHz through the
+    # first part of sleep, as in the sleep bench, and is stopped for the rest.
+    # The clock starts only one period ahead of its window to save run time.
+    variable clock_period 10
     variable awake_window {100 200}
     variable clamp_on 200
     variable header_off 205
-    variable sleep_window {270 370}
-    variable release 375
-    variable clamp_off 390
+    variable clock_running {260 375}
+    variable running_window {270 370}
+    variable stopped_window {380 480}
+    variable release 485
+    variable clamp_off 500
     variable wake_window 15
-    variable leakage_stop 392
+    variable leakage_stop 502
 
     # The twelve columns left out of the block run
     variable columns_present 4
@@ -163,27 +168,42 @@ proc fit::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
-# Leakage awake and asleep, with the columns left out counted at the present
-# columns' current, in amperes, and the wake: VDDP from the header turning on
-# to 95 % of the supply, in seconds, and the charge of the wake over the
-# awake leakage, in joules
+# Leakage awake with the clock stopped, and asleep with the clock running and
+# stopped, with the columns left out counted at the present columns' current,
+# in amperes, and the wake: VDDP from the header turning on to 95 % of the
+# supply, in seconds, and the charge of the wake over the awake leakage, in
+# joules
 proc fit::leakage {waves} {
     set supply [lindex [waves::column $waves vpwr] 0]
     set scale [expr {double($model::columns_left_out) / $model::columns_present}]
-    lassign $model::awake_window from to
-    lassign [currents $waves [expr {$from * 1e-9}] [expr {$to * 1e-9}]] awake awake_columns
-    lassign $model::sleep_window from to
-    lassign [currents $waves [expr {$from * 1e-9}] [expr {$to * 1e-9}]] asleep asleep_columns
+    set edges [check::rising $waves clk]
+    foreach window {awake running stopped} {
+        lassign [set model::${window}_window] from to
+        set expected [expr {$window eq "running" ? ($to - $from) / $model::clock_period : 0}]
+        set count 0
+        foreach edge $edges {
+            if {$edge >= $from * 1e-9 && $edge < $to * 1e-9} {
+                incr count
+            }
+        }
+        if {$count != $expected} {
+            error "CLK rises $count times in the $window window, not $expected"
+        }
+        lassign [currents $waves [expr {$from * 1e-9}] [expr {$to * 1e-9}]] present($window) columns
+        set left_out($window) [expr {$scale * $columns}]
+        set current($window) [expr {$present($window) + $left_out($window)}]
+    }
 
     set release [expr {$model::release * 1e-9}]
     set wake_stop [expr {$release + $model::wake_window * 1e-9}]
     set header_on [first $waves hdr_off fall [expr {$supply / 2.0}] [expr {$release - 5e-9}] $wake_stop]
     set charged [first $waves vddp rise [expr {0.95 * $supply}] $header_on $wake_stop]
-    set wake [expr {[energy $waves $release $wake_stop] - $awake * $supply * ($wake_stop - $release)}]
+    set wake [expr {[energy $waves $release $wake_stop] - $present(awake) * $supply * ($wake_stop - $release)}]
     return [dict create \
-        i_awake [expr {$awake + $scale * $awake_columns}] \
-        i_sleep [expr {$asleep + $scale * $asleep_columns}] \
-        i_left_out [expr {$scale * $awake_columns}] \
+        i_awake $current(awake) \
+        i_sleep $current(running) \
+        i_sleep_stopped $current(stopped) \
+        i_left_out $left_out(awake) \
         t_vddp [expr {$charged - $header_on}] \
         e_wake $wake]
 }
@@ -244,7 +264,8 @@ proc fit::parameters {waves leakage} {
         e_read_write_pj [expr {($cycle(read_write) - $cycle(idle)) * 1e12}] \
         e_wake_pj [expr {[dict get $leakage e_wake] * 1e12}] \
         i_awake_ua [expr {[dict get $leakage i_awake] * 1e6}] \
-        i_sleep_ua [expr {[dict get $leakage i_sleep] * 1e6}]]
+        i_sleep_ua [expr {[dict get $leakage i_sleep] * 1e6}] \
+        i_sleep_stopped_ua [expr {[dict get $leakage i_sleep_stopped] * 1e6}]]
 }
 
 # Stimulus of the block run
@@ -299,17 +320,38 @@ proc model::step_ns {time from to} {
     return [list ${time}e-9 $from [expr {$time + 0.1}]e-9 $to]
 }
 
-# Pins held low with the clock stopped, then sleep and wake as the sequencer
-# orders them
+# Clock high for half of each period, from a rising edge at start to the
+# falling edge at stop, and low outside
+proc model::clock_ns {start stop} {
+    variable clock_period
+    set high [expr {$clock_period / 2}]
+    set points {0 0}
+    for {set rise $start} {$rise + $high <= $stop} {incr rise $clock_period} {
+        lappend points {*}[step_ns $rise 0 {{vdd}}] {*}[step_ns [expr {$rise + $high}] {{vdd}} 0]
+    }
+    if {[lindex $points end-3] != "${stop}e-9"} {
+        error "a clock from $start ns does not fall at $stop ns"
+    }
+    return $points
+}
+
+# Pins held low, then sleep and wake as the sequencer orders them, with the
+# clock running through the first part of sleep
 proc model::leakage_stimulus {} {
     variable clamp_on
     variable header_off
+    variable clock_running
     variable release
     variable clamp_off
     variable leakage_stop
-    set text ".param stop_ns=$leakage_stop period_ns=10 duty=0.5\n"
+    set text ".param stop_ns=$leakage_stop period_ns=$model::clock_period duty=0.5\n"
     set sources [stimulus::sources [list [cycles::defaults]]]
-    if {![regsub {Vclk clk_source 0 pulse\([^\n]*\)\n} $sources "Vclk clk_source 0 0\n" sources]} {
+    set clock "* clock, running through the first part of sleep\nVclk clk_source 0 pwl(\n"
+    foreach {time value} [clock_ns {*}$clock_running] {
+        append clock "+ $time $value\n"
+    }
+    append clock "+ )\n"
+    if {![regsub {\* clock[^\n]*\nVclk clk_source 0 pulse\([^\n]*\)\n} $sources $clock sources]} {
         error "no clock source in the stimulus"
     }
     append text $sources
@@ -391,11 +433,26 @@ proc model::ngspice {deck run_dir output} {
             error "ngspice on [file tail $deck]: $line"
         }
     }
+    check_temperature $text $::env(SIGNOFF_TEMP)
     set path [file join $run_dir $output]
     if {![file exists $path]} {
         error "ngspice wrote no $output"
     }
     return $path
+}
+
+# Every analysis of a log must have run at the corner's temperature, which
+# signoff checks only for its own decks
+proc model::check_temperature {log expected} {
+    set found [regexp -all -inline -line {^Doing analysis at TEMP = (\S+)} $log]
+    if {![llength $found]} {
+        error "the ngspice log names no analysis temperature"
+    }
+    foreach {line temperature} $found {
+        if {![string is double -strict $temperature] || abs($temperature - $expected) > 0.01} {
+            error "ngspice ran at $temperature C, not at $expected C"
+        }
+    }
 }
 
 # The waveform must reach the end of the transient
@@ -511,7 +568,7 @@ proc model::preset_file {path memory} {
 proc model::main {} {
     global env
     variable root
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP PDK_ROOT} {
         if {![info exists env($name)] || $env($name) eq ""} {
             error "$name is not set"
         }
@@ -544,7 +601,7 @@ proc model::main {} {
     set leakage [waves::read [ngspice $deck $run_dir model_leakage.txt]]
     complete $leakage [expr {$model::leakage_stop * 1e-9}]
     set parameters [fit::parameters $waves [fit::leakage $leakage]]
-    set fitted [dict remove $parameters e_read_write_pj]
+    set fitted [dict remove $parameters e_read_write_pj i_sleep_stopped_ua]
     set channel [open [file join $run_dir model_parameters.txt] w]
     dict for {name value} $parameters {
         puts $channel "$name $value"

@@ -1,4 +1,4 @@
-* niplinebuffer model leakage and wake: one column group with its periphery, clock stopped
+* niplinebuffer model leakage and wake: one column group with its periphery
 .include SIGNOFF_HEADER
 .include STANDARD_CELLS
 .include SIGNOFF_NETLIST
@@ -153,16 +153,17 @@ Cw_q2 q2_load 0 2f $ wire load
 Cw_q3 q3_load 0 2f $ wire load
 
 
-* Nothing switches but the sleep entry and the wake, so the maximum step is
-* long and the leakage windows are as long as those of the sleep bench.
+* Nothing switches but the clock, the sleep entry and the wake, so the
+* maximum step is long and the leakage windows are as long as those of the
+* sleep bench.
 .tran 1n {stop_ns*1e-9} 0 0.5n
 
 .control
-save v(VDDP) v(HDR_OFF) v(vpwr) i(vpwr) i(vcolumns)
+save v(CLK) v(VDDP) v(HDR_OFF) v(vpwr) i(vpwr) i(vcolumns)
 run
 rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata model_leakage.txt v(VDDP) v(HDR_OFF) v(vpwr) i(vpwr) i(vcolumns)
+wrdata model_leakage.txt v(CLK) v(VDDP) v(HDR_OFF) v(vpwr) i(vpwr) i(vcolumns)
 .endc
 .end

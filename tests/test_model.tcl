@@ -100,15 +100,19 @@ test model-energy-missing {the column supply must be in the table} -body {
     fit::energy [table 20 {vpwr {constant 1.2} i(vpwr) {constant -1e-3}}] 5e-9 15e-9
 } -returnCodes error -result {waveform has no column i(vcolumns)}
 
-# Leakage run: 0.1 uA and 10 nA of columns awake, 0.2 uA and 20 nA asleep,
-# and 0.5 mA over the first 2 ns of the wake, sampled every 0.1 ns, so the
-# trapezoid loses half a sample at the end of the wake current
+# Leakage run: 0.1 uA and 10 nA of columns awake, 0.2 uA and 20 nA asleep
+# with the clock running, 50 nA and 5 nA asleep with it stopped, and 0.5 mA
+# over the first 2 ns of the wake, sampled every 0.1 ns, so the trapezoid
+# loses half a sample at the end of the wake current
 proc leakage_current {main now} {
-    if {$now >= 375 && $now < 377} {
+    if {$now >= 485 && $now < 487} {
         return [expr {$main ? -5e-4 : 0.0}]
     }
     if {$now >= 205 && $now < 375} {
         return [expr {$main ? -2e-7 : -2e-8}]
+    }
+    if {$now >= 375 && $now < 485} {
+        return [expr {$main ? -5e-8 : -5e-9}]
     }
     return [expr {$main ? -1e-7 : -1e-8}]
 }
@@ -123,30 +127,78 @@ proc ramp {t0 v0 t1 v1 now} {
     return [expr {$v0 + ($v1 - $v0) * ($now - $t0) / ($t1 - $t0)}]
 }
 
-proc leakage_table {} {
-    set waves [dict create time {} vpwr {} vddp {} hdr_off {} i(vpwr) {} i(vcolumns) {}]
-    for {set step 0} {$step <= 3920} {incr step} {
+# The clock of the stimulus, from its own points
+proc leakage_clock {points now} {
+    set value 0.0
+    foreach {time level} $points {
+        set time [expr {$time * 1e9}]
+        set level [expr {$level eq "{vdd}" ? 1.2 : $level}]
+        if {$now >= $time} {
+            set value $level
+        }
+    }
+    return $value
+}
+
+proc leakage_table {{clock ""}} {
+    if {$clock eq ""} {
+        set clock [model::clock_ns {*}$model::clock_running]
+    }
+    set waves [dict create time {} clk {} vpwr {} vddp {} hdr_off {} i(vpwr) {} i(vcolumns) {}]
+    for {set step 0} {$step <= 5020} {incr step} {
         set now [expr {$step / 10.0}]
         dict lappend waves time [expr {$now * 1e-9}]
+        dict lappend waves clk [leakage_clock $clock $now]
         dict lappend waves vpwr 1.2
-        dict lappend waves vddp [expr {$now < 300 ? 1.2 : [ramp 376 0 378 1.2 $now]}]
-        dict lappend waves hdr_off [expr {$now < 300 ? 0.0 : [ramp 374.9 1.2 375.1 0 $now]}]
+        dict lappend waves vddp [expr {$now < 300 ? 1.2 : [ramp 486 0 488 1.2 $now]}]
+        dict lappend waves hdr_off [expr {$now < 300 ? 0.0 : [ramp 484.9 1.2 485.1 0 $now]}]
         dict lappend waves i(vpwr) [leakage_current 1 $now]
         dict lappend waves i(vcolumns) [leakage_current 0 $now]
     }
     return $waves
 }
 
-test model-leakage-known {leakage, columns scaled by three, VDDP charge and wake energy} -body {
+test model-leakage-known {leakage awake, asleep with the clock running and stopped, VDDP charge and wake energy} -body {
     set leakage [fit::leakage [leakage_table]]
-    lmap key {i_awake i_sleep i_left_out t_vddp e_wake} {format %.4g [dict get $leakage $key]}
-} -result {1.4e-07 2.8e-07 3e-08 2.9e-09 1.17e-12}
+    lmap key {i_awake i_sleep i_sleep_stopped i_left_out t_vddp e_wake} {format %.4g [dict get $leakage $key]}
+} -result {1.4e-07 2.8e-07 7e-08 3e-08 2.9e-09 1.17e-12}
 
 test model-leakage-no-wake {a VDDP that never charges gives no figure} -body {
     set waves [leakage_table]
     dict set waves vddp [lrepeat [llength [dict get $waves time]] 0.0]
     fit::leakage $waves
 } -returnCodes error -match glob -result {vddp does not rise*}
+
+test model-leakage-stopped-clock {a clock that never runs gives no sleep current} -body {
+    fit::leakage [leakage_table {0 0}]
+} -returnCodes error -result {CLK rises 0 times in the running window, not 10}
+
+test model-leakage-late-clock {a clock still running in the stopped window gives no sleep current} -body {
+    fit::leakage [leakage_table [model::clock_ns 260 395]]
+} -returnCodes error -result {CLK rises 2 times in the stopped window, not 0}
+
+test model-leakage-no-clock {a leakage run without its clock gives no figure} -body {
+    set waves [leakage_table]
+    dict unset waves clk
+    fit::leakage $waves
+} -returnCodes error -result {waveform has no column clk}
+
+test model-clock-stimulus {clock points of the leakage run} -body {
+    set points [model::clock_ns 260 285]
+    list [llength $points] [lrange $points 2 9] [lrange $points end-1 end] [catch {model::clock_ns 260 283}]
+} -result {26 {260e-9 0 260.1e-9 {{vdd}} 265e-9 {{vdd}} 265.1e-9 0} {285.1e-9 0} 1}
+
+test model-temperature {every analysis of a log at the corner's temperature} -body {
+    set log "Doing analysis at TEMP = 85.000000 and TNOM = 27.000000\nmore\n"
+    list [model::check_temperature $log 85] [model::check_temperature $log 85.0] \
+        [catch {model::check_temperature $log 0} message] $message \
+        [catch {model::check_temperature "$log[string map {85 0} $log]" 85} message] $message
+} -result {{} {} 1 {ngspice ran at 85.000000 C, not at 0 C} 1 {ngspice ran at 0.000000 C, not at 85 C}}
+
+test model-temperature-missing {a log with no analysis temperature fails} -body {
+    list [catch {model::check_temperature "Total elapsed time (seconds) = 1\n" 85} message] $message \
+        [catch {model::check_temperature "Doing analysis at TEMP = hot and TNOM = 27\n" 85}]
+} -result {1 {the ngspice log names no analysis temperature} 1}
 
 test model-parameters-edges {a block run with a missing clock edge gives no parameters} -body {
     fit::parameters [table 20 {vpwr {constant 1.2} clk {level 0 {10 1.2 15 0}}}] {}
