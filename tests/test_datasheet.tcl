@@ -117,6 +117,39 @@ test datasheet-figures-2 {a run without the figure fails} -body {
     datasheet {d.figures_of_runs(f"{cases}/spec", "register", "run.log", "clk_q_ps")}
 } -match glob -result {error: *run.log: no clk_q_ps}
 
+test datasheet-model-sleep-1 {sleep current of each model run, CLK running and stopped} -body {
+    datasheet {
+for row in d.model_sleep_currents(f"{cases}/spec"):
+    print(*row)
+    }
+} -result {ss_1v08_0c at 85 C 0.0619 0.0336
+tt_1v20_27c 0.0511 0.0236}
+
+test datasheet-model-sleep-2 {a garbled sleep current fails} -body {
+    datasheet {d.model_sleep_currents(f"{cases}/garbled_spec")}
+} -match glob -result {error: *ff_1v32_85c/command.log: no fit_i_sleep_ua}
+
+test datasheet-model-sleep-3 {no model runs fail} -body {
+    datasheet {d.model_sleep_currents(f"{cases}/spec/empty")}
+} -result {error: no runs of bench model}
+
+test datasheet-summary-5 {a row at a set temperature has no typical value} -body {
+    datasheet {
+spec = [{"name": "model_access", "about": "model access", "figure": "model.access_error_pct", "max": 15},
+        {"name": "model_access_hot", "about": "model access, 85 C", "figure": "model.access_error_pct", "max": 15}]
+rows = [{"Row": "model access", "Limit": "at most 15", "Worst": "1.14", "Unit": "%", "Where": "ss_1v08_0c",
+         "Least": "0.18", "Greatest": "1.14", "Status": "met"},
+        {"Row": "model access, 85 C", "Limit": "at most 15", "Worst": "0.23", "Unit": "%",
+         "Where": "ss_1v08_0c temp=85", "Least": "0.23", "Greatest": "0.23", "Status": "met"}]
+values = [{"row": "model_access", "where": where, "value": value, "unit": "%", "netlist": "schematic"}
+          for where, value in (("tt_1v20_27c", 0.18), ("ss_1v08_0c", 1.14))]
+values.append({"row": "model_access_hot", "where": "ss_1v08_0c temp=85", "value": 0.23, "unit": "%", "netlist": "schematic"})
+for item in d.summarise(rows, values, spec, "tt_1v20_27c"):
+    print(item["name"], item["least"], item["typical"], item["greatest"], item["count"])
+    }
+} -result {model_access 0.18 0.18 1.14 2
+model_access_hot 0.23 None 0.23 1}
+
 test datasheet-source-1 {extracted, schematic and command benches} -body {
     datasheet {
 benches = [{"name": "access", "deck": "a.sp"}, {"name": "register", "deck": "r.sp"},
