@@ -87,13 +87,16 @@ datasheet:
 	python3 scripts/datasheet.py $(DATASHEET_BUILD) --out doc
 
 # Model bench at one corner: block runs fit the model, Icarus runs it on the
-# access run and the line traces, and a short macro run checks its access
+# access run and the line traces, and a short macro run checks its access.
+# The temperature is set, or else a row's own (85 C) would add a second run.
+# TEMP defaults to the corner's.
 model: build
 	@test -f build/layout/nlb_column.mag || { echo "make model: run make column first" >&2; exit 2; }
 	@if ! echo " $(CORNERS) " | grep -q " $(CORNER) "; then \
 	    echo "unknown corner '$(CORNER)'; valid corners: $(CORNERS)" >&2; exit 2; fi
-	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model; status=$$?; \
-	grep -E '^[a-z_0-9]+ = ' build/model/spec/model/$(CORNER)/command.log; exit $$status
+	temp=$(or $(TEMP),$$(awk -v corner='$(CORNER)' '/^name = /{found = ($$3 == "\"" corner "\"")} found && /^temp = /{print $$3; exit}' $(LIMITS))); \
+	signoff sim $(CONFIG) model --corner $(CORNER) --at temp=$$temp --out build/model; status=$$?; \
+	grep -E '^[a-z_0-9]+ = ' build/model/spec/model/$(CORNER)_temp_*/command.log; exit $$status
 
 clean:
 	rm -rf build

@@ -424,16 +424,10 @@ proc model::ngspice {deck run_dir output} {
     cd $run_dir
     set status [catch {exec ngspice -b $deck >$log 2>@1} message]
     cd $here
-    set text [read_file $log]
+    check_log [file tail $deck] [read_file $log]
     if {$status} {
         error "ngspice failed on [file tail $deck]: $message"
     }
-    foreach pattern {{timestep too small} {[Ee]rror}} {
-        if {[regexp -line "^.*$pattern.*$" $text line]} {
-            error "ngspice on [file tail $deck]: $line"
-        }
-    }
-    check_temperature $text $::env(SIGNOFF_TEMP)
     set path [file join $run_dir $output]
     if {![file exists $path]} {
         error "ngspice wrote no $output"
@@ -441,8 +435,17 @@ proc model::ngspice {deck run_dir output} {
     return $path
 }
 
-# Every analysis of a log must have run at the corner's temperature, which
-# signoff checks only for its own decks
+# A log that stops or names an error fails, and every analysis must have run
+# at the corner's temperature, which signoff checks only for its own decks
+proc model::check_log {deck text} {
+    foreach pattern {{[Tt]imestep too small} {[Ee]rror}} {
+        if {[regexp -line "^.*$pattern.*$" $text line]} {
+            error "ngspice on $deck: [string trim $line]"
+        }
+    }
+    check_temperature $text $::env(SIGNOFF_TEMP)
+}
+
 proc model::check_temperature {log expected} {
     set found [regexp -all -inline -line {^Doing analysis at TEMP = (\S+)} $log]
     if {![llength $found]} {

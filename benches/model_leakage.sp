@@ -156,6 +156,11 @@ Cw_q3 q3_load 0 2f $ wire load
 * Nothing switches but the clock, the sleep entry and the wake, so the
 * maximum step is long and the leakage windows are as long as those of the
 * sleep bench.
+* The charge of each clock edge is far larger than that of the sleep current
+* over a period, so we tighten the charge tolerance to integrate it closely.
+* Without it the sleep current moved by 3 % and the tt run stopped with
+* "timestep too small" 1.5 ns after release.
+.option chgtol=3e-15
 .tran 1n {stop_ns*1e-9} 0 0.5n
 
 .control

@@ -195,6 +195,17 @@ test model-temperature {every analysis of a log at the corner's temperature} -bo
         [catch {model::check_temperature "$log[string map {85 0} $log]" 85} message] $message
 } -result {{} {} 1 {ngspice ran at 85.000000 C, not at 0 C} 1 {ngspice ran at 0.000000 C, not at 85 C}}
 
+test model-log-stop {a log that stops with a small timestep fails, however it is spelled} -body {
+    set ::env(SIGNOFF_TEMP) 27
+    set good "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+    list [model::check_log deck.sp $good] \
+        [catch {model::check_log deck.sp "${good}doAnalyses: TRAN:  Timestep too small; time = 4.8e-07\n"} message] $message \
+        [catch {model::check_log deck.sp "${good}Error: no such vector\n"}] \
+        [catch {model::check_log deck.sp [string map {27.0 85.0} $good]}]
+} -cleanup {
+    unset ::env(SIGNOFF_TEMP)
+} -result {{} 1 {ngspice on deck.sp: doAnalyses: TRAN:  Timestep too small; time = 4.8e-07} 1 1}
+
 test model-temperature-missing {a log with no analysis temperature fails} -body {
     list [catch {model::check_temperature "Total elapsed time (seconds) = 1\n" 85} message] $message \
         [catch {model::check_temperature "Doing analysis at TEMP = hot and TNOM = 27\n" 85}]
