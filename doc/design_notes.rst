@@ -162,6 +162,46 @@ Buffers inserted behind the header gate
    buffers, one of them after the HEADER_OFF gate. The two steps were
    swapped.
 
+Header off with the clamps released after a late SLEEP
+   With SLEEP high at E1 and E2, low after E2 and rising again about 120 ps
+   ahead of E3, state bit 2 (one gate from SLEEP) took the new value while
+   bit 0 (two gates) kept the old one, so the sequencer reached the unused
+   code 110. HEADER_OFF was ``state[2] & SLEEP``, so it went high there
+   while the clamp register took 0 at the falling edge. The ``seq_race``
+   bench sweeps this race on the synthesised netlist: the landed netlist
+   reached 110 at tt with SLEEP 120 ps ahead and at ss with 180 to 220 ps,
+   and held the header off with the clamps released for 1961 ps (tt) and
+   1685 ps (ss) of the bench's 2 ns window. HEADER_OFF is now decoded from
+   ASLEEP alone and gated by the clamp register, and the clamp register is
+   set in every unused code and every code with bit 2 set. The fixed netlist
+   still reaches 110 (SLEEP 160 ps ahead at tt, 280 ps at ss), which now
+   costs one wake and leaves the header on.
+
+HEADER_OFF three gates from SLEEP
+   With the clamp term in the decode, abc built HEADER_OFF from the
+   next-state product, three gates behind SLEEP, so the header would have
+   turned on later after SLEEP fell. The last gate is now a kit AND2
+   (``header_gate``) with SLEEP on one input, kept out of abc like the
+   clock gate.
+
+Clock held with stale outputs after a state upset
+   Writing AWAKE into the state register while CLAMP was still on held the
+   sequencer clock at once, so the falling-edge registers never updated and
+   READY stayed low for as long as SLEEP stayed low. The testbench found it
+   when it started to write every code into the state register. The hold
+   now also needs a flag that the rising edge sets when it enters AWAKE with
+   READY high and CLAMP low, or ASLEEP with CLAMP high and READY low. Both
+   flags are rising-edge registers, so the hold still changes only while
+   CLK is high. In ordinary operation the flags are set on entry, so no
+   cycle is added. The two flags and the header gate add 96 devices to the
+   expanded macro (4,361 in all).
+
+State bit renamed by synthesis
+   Yosys stored state[1], which resets to 1, inverted in a reset-only flop
+   and dropped its name, so the sweep bench could not probe it. The
+   synthesis script now sets ``keep`` on ``state``. The logic is the same,
+   but one unloaded inverter drives ``state_1``.
+
 Sequencer flow
 --------------
 
@@ -456,6 +496,27 @@ Power bench shortened to 16 cycles
    (+1.4 % against the 32-cycle figure), in 22.25 clock periods instead of
    38.25.
 
+Read margin taken ahead of the column mux
+   The slice took its read margin from the last sense-inverter rise, but
+   the data then passes the NAND2 and NAND4 of the column mux before the
+   output register's D, so the figure counted about 200 ps that the
+   register never gets: 705 ps at ss 1.08 V 0 C without mismatch, while the
+   model's block run, measured at the mux output, gave 468 ps. The margin is
+   now taken from the last of the four mux outputs rising through VDDP/2 to
+   the sense enable rising at the registers' clock. Direct runs of the slice
+   give 508 ps at ss and 529 ps at sf without mismatch, and 406 ps at worst
+   over eight samples at ss, against a register setup of 228 ps there. The
+   old figure is still printed as ``sense_margin_ps``.
+
+Cost of the race sweep
+   A ``reset`` at every point of the sequencer sweep parsed the deck again
+   (about 2 s a point), and a fixed 20 ps grid wide enough for both corners
+   cost 150 s of CPU a corner. The deck now rewrites the SLEEP source with
+   ``alter`` and runs five coarse points 80 ps apart, then 20 ps steps
+   inside every coarse interval whose ends reached different codes, in
+   about 70 s a corner. Note that vectors made with ``let`` after a
+   ``tran`` are gone at the next one, so the loop's vectors are made first.
+
 Model
 -----
 
@@ -504,8 +565,45 @@ Stale word on Q after a reset cut a read
    replayed at tt, ss and ff with that run's fitted parameters, print the
    same figures as before.
 
+Leakage run stopped at tt with the clock running
+   With CLK running through the first part of sleep, the leakage run at tt
+   1.2 V 27 C stopped with "timestep too small" 1.5 ns after release. The
+   bench only said that ngspice had exited abnormally, because it tested
+   the exit status before reading the log. The leakage deck now sets a
+   charge tolerance of 3e-15 C, which ran every corner through at 18 % more
+   iterations and also moved the sleep current by 3.4 %, because each clock
+   edge carries far more charge than the sleep current over a period. The
+   bench now reports the log line that stopped ngspice.
+
+Sleep current with the clock running
+   The model took its sleep current with CLK stopped, while the macro
+   sleeps with CLK running. Running the clock moves it by only 0.4 % at ss
+   85 C and ff in the same window, so the clock is not why the model gave
+   0.042 uA at ss against the 0.32 uA of the sleep bench. The current is
+   still falling roughly as one over time after the header turns off
+   (158 nA 220 to 240 ns into the leakage run at ss, 21 nA at 330 to 370 ns
+   and 12 nA at 460 to 500 ns), and the sleep bench takes its window about
+   35 ns after the header turns off, against 65 ns in the model. The model
+   now takes its window with CLK running and prints the CLK-stopped figure
+   from the 100 ns after it.
+
+A row at 85 C doubled the model runs of signoff sim
+   ``signoff sim ... model --corner tt_1v20_27c`` also ran tt at 85 C once
+   the ``model_access_hot`` row existed, because a row's setting applies to
+   any corner given on the command line. ``make model`` now passes the
+   corner's own temperature, or ``TEMP``.
+
 Open failures
 -------------
+
+Clamps released soon after a late wake
+   SLEEP falling late in a low phase, or an upset into AWAKE or WAKE while
+   asleep, turns the header on at once, and the clamps then let go at the
+   next falling edge of the sequencer clock. That can come a few ns after
+   the header turns on, instead of the 14.5 ns of an ordinary wake, while
+   VDDP takes 4.3 ns to reach 95 % at ss. The enable registers are cleared
+   while the clamps are on, so they should hold 0 as VDDP charges, but no
+   bench runs this case yet.
 
 Whole-macro runs stop with "timestep too small"
    With every column extracted, the ss 1.08 V 0 C pattern-0 half stops with

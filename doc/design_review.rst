@@ -7,8 +7,12 @@ concrete case. A second reading of the plan added findings S1 to S4, and a
 review of the first whole-macro netlists and their failing runs, rerun node
 by node, added R11 to R14. A review after the corners and the drawn column
 had landed measured the stops, the hold time, the select lead and the
-simulation cost on the landed netlist, and added R15 to R18. The table gives the failing case, its severity, the fix that is in the circuit
-and the run that covers it.
+simulation cost on the landed netlist, and added R15 to R18. A review
+after the model, flow and faults had landed read the netlists, benches,
+model and documents, simulated the synthesised sequencer alone with SLEEP
+swept across an edge, and estimated the charge of every block per cycle,
+which added R19 to R23. The table gives the failing case, its severity, the
+fix that is in the circuit and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -246,3 +250,77 @@ and the run that covers it.
        charge tolerance of 3e-15 C runs it past that instant at 30 % more
        Newton iterations, more than CI can carry; the stretch halves run
        through with their maximum step held to 0.1 ns
+   * - R19
+     - With SLEEP high at E1 and E2, low after E2 and rising again about
+       120 ps ahead of E3, next-state bit 2 (one gate from SLEEP) takes the
+       new value while bit 0 keeps the old one, and the sequencer reaches
+       the unused code 110. ``HEADER_OFF = state[2] & SLEEP`` is then high
+       while the clamp register takes 0, so VDDP is pulled to VSS with no
+       wordline clamped, and the wake that follows releases the enable
+       registers on a VDDP ramping from 0 V (R4).
+     - serious
+     - HEADER_OFF is decoded from ASLEEP alone and gated by the clamp
+       register, with a kit AND2 taking SLEEP as the last gate, so the
+       header still turns on one gate after SLEEP falls. Every unused code
+       and every code with bit 2 set keeps the clamps on. The clock is held
+       only once a rising edge has seen READY and CLAMP at the values of
+       the stable state, so a code written into the state register cannot
+       freeze stale outputs.
+     - ``sequencer_bench``: every code written into the state register
+       awake, in each entry step, asleep and in the wake step, in both clock
+       phases, with HEADER_OFF implying CLAMP at every edge and service back
+       within three edges (the landed RTL gives 377 failures, 26 of them the
+       header off with the clamps released); ``model_sequencer`` runs the
+       same testbench at the pins of the model; ``sequencer_unsafe_ps`` at
+       tt and ss sweeps SLEEP across E3 and across an edge while asleep on
+       the synthesised netlist (the landed netlist reaches 110 with 1961 ps
+       at tt and 1685 ps at ss, the fixed one reaches 110 with 0 ps)
+   * - R20
+     - The changes proposed for active power cannot close the row. 145.8 uW
+       is 1.215 pC a cycle against 1.0 pC, and an estimate from the
+       netlists places about 1.02 pC of it, so even removing the whole
+       register clock and the clock buffer would leave about 122 uW.
+     - serious
+     - Not built yet. The supply current is to be split by block on the
+       power bench's 16 cycles, and the periphery made lighter in the order
+       of the measured savings (pulsed input latches on one shared pulse,
+       the write pulse on the row lines, an output latch, a narrower
+       sense-enable chain), with its own design review first.
+     - open: ``active_power`` stands pending at 145.8 uW
+   * - R21
+     - The slice took its read margin from the last sense-inverter rise,
+       but the data then passes the NAND2 and NAND4 of the column mux before
+       the output register's D, so the figure counted about 200 ps that the
+       register never gets (705 ps at ss without mismatch, against 468 ps
+       from the model's block run measured at the mux).
+     - minor
+     - The margin is taken from the last column-mux output rising at its
+       register's D to the sense enable at the registers' clock. The old
+       figure is still printed as ``sense_margin_ps``.
+     - ``read_path_margin`` of the ``slice`` bench at ss and sf 1.08 V 0 C
+       with 60 samples; ``sense_margin_ps`` beside it; the unit tests of the
+       slice's measures
+   * - R22
+     - The model was fitted and checked at ss 0 C only, while the macro's
+       worst read is at ss 85 C, and it priced sleep with a current taken
+       with CLK stopped while the macro sleeps with CLK running.
+     - minor
+     - The model is fitted at ss 1.08 V 85 C as well, and its sleep current
+       is taken with CLK running at 100 MHz. The CLK-stopped figure is
+       printed beside it and shown in the datasheet.
+     - ``model_access`` at tt, ss 0 C and ff; ``model_access_hot`` at ss
+       1.08 V 85 C; ``fit_i_sleep_ua`` and ``fit_i_sleep_stopped_ua`` of the
+       model bench; every model deck checked to run at the corner's
+       temperature
+   * - R23
+     - A spec row is one item of the sign-off, so the pending row
+       ``patterns`` excused the pattern bench at all five corners although
+       only the tt pattern-0 half stops, and a real bit error at ff or sf
+       would have passed as open.
+     - serious for sign-off
+     - Project rows on the same figures gate every half that completes,
+       and name the same runs, so no run is added.
+     - ``patterns_corners``, ``patterns_bits_corners`` and
+       ``patterns_clock_corners`` at ss, ff, sf and fs with both halves;
+       ``patterns_tt_1``, ``patterns_bits_tt_1`` and
+       ``patterns_clock_tt_1`` on the tt pattern-1 half
