@@ -86,7 +86,7 @@ targets:
 |---|---|
 | `make column` | draws `nlb_column` with Magic (`layout/nlb_column.tcl`), extracts it with LVS, and runs the kit's DRC |
 | `make crossings` | runs the short benches once at the crossed corners of `benches/crossings.toml`, outside CI; the results are in the document Crossed corners |
-| `make model` | fits the SystemVerilog model at `CORNER` (tt by default), runs it in Icarus and against a short run of the macro, and prints its figures; needs `make column` first |
+| `make model` | fits the SystemVerilog model at `CORNER` (tt by default) and its temperature, or at `TEMP` (`make model CORNER=ss_1v08_0c TEMP=85`), runs it in Icarus and against a short run of the macro, and prints its figures; needs `make column` first |
 | `make test` | unit tests of the scripts, the waveform checker, the model's fits and the line trace |
 | `make stimulus` | rewrites the committed pin sources in `benches/stim/` |
 | `make flow` | takes the sleep sequencer through the stock ORFS flow, with every work folder in `build/flow`, and prints its routed figures |
@@ -153,7 +153,18 @@ ratio between two inverters.
 
 The sleep sequencer is synthesised to sg13g2 standard cells on VDD. Its
 clock is held high by one OR gate in both stable states, so a running CLK
-costs nothing while asleep.
+costs nothing while asleep. The clock is held only once a rising edge has
+seen READY and CLAMP at the values of that state, so a state register
+upset into AWAKE or ASLEEP cannot freeze stale outputs.
+
+HEADER_OFF is high only in the asleep state, with the clamp register set
+and SLEEP high. Its last gate is a kit AND2 with SLEEP on one input, so the
+header turns on one gate after SLEEP falls. The clamps are on in every
+state that could lead to the header turning off (the second entry step,
+the asleep state and every unused code). A SLEEP that changes right at an
+edge can make the state bits disagree, as can an upset, and the sequencer
+then reaches another code than intended. That costs a wake at worst, never
+a stored bit.
 
 | Step | Edge (SLEEP launched after E0) | Action |
 |---|---|---|
@@ -193,11 +204,12 @@ of the whole macro therefore do not run with `--schematic`.
 | `access` | `t_clk_q_ns`, `select_lead_ps` | whole macro: reads of row 15 walking the four groups with every Q bit changing, a write toggling every bit in the same cycles, a read and write of one word in one cycle (must return the old word) and its read-back, then an unserved cycle whose address and data point at a victim word, and a step of RE and WE that reads the victim back; Q must hold through the unserved cycle. The select lead is the shortest time from the old group's SLSEL falling to the new read wordline rising, both through VDDP/2, over the seven group changes |
 | `droop` | `unselected_mv`, `lead_ps` | one column with its drivers and loads and the header block, first read after deselection about 195 ps ahead of the wordline (shorter than the macro's worst lead), every cell of the read row storing 1 |
 | `register` | `errors`, `gap_ps`, `clk_q_ps`, `setup_ps`, `hold_ps`, `input_setup_ps`, `input_hold_ps` | one register with its clock and data buffers and its loads: captures with 0.3 ns of setup, D moved 0.2 ns after the edge, clears at each clock level, and the gap between the clock phases at both edges; then setup and hold searched at the pins of an address register and the write-enable register, with their input delays, behind the macro's clock buffer and load (only when the first run reads every Q and QB right, since a register that fails has no timing to search) |
-| `slice` | `read_margin_ps`, `write_margin_ps`, `errors` | one column group (four drawn columns) with the row decoders, write block, readout and header: a write flipping a whole word and a row-15 read of 1111 after a group change, for the mismatch rows |
+| `slice` | `read_margin_ps`, `sense_margin_ps`, `write_margin_ps`, `errors` | one column group (four drawn columns) with the row decoders, write block, readout and header: a write flipping a whole word and a row-15 read of 1111 after a group change, for the mismatch rows. The read margin runs from the last column-mux output rising at its output register's D to the sense enable at the registers' clock; the sense margin from the last sense-inverter trip to the same edge |
 | `column` | `t_read_ns` | the drawn column alone (in its own configuration): far-cell read from RWL15 to SO |
 | `power` | `active_uw`, `wrong_bits` | whole macro, 16 cycles of random addresses and data on both ports after four warm-up cycles, every read checked |
 | `sleep` | `i_sleep_ua`, `bits_lost`, `t_wake_ns`, `vddp_sleep_v`, `entry_read_errors` | whole macro: a 0000 read at E0 and a 1111 read at E1, both checked, sleep with CLK running, VDDP's largest distance from VSS over the last 100 ns before release, current over the last 100 ns before release, wake with the read presented every cycle and a write held in the unserved cycle, every storage node compared |
-| `sequencer` | `failures`, `reset_unknowns` | self-checking testbench and reset test of the RTL in Icarus |
+| `sequencer` | `failures`, `reset_unknowns` | self-checking testbench and reset test of the RTL in Icarus, with every code written into the state register in each step of entry, sleep and wake |
+| `seq_race` | `unsafe_ps` | the synthesised sequencer alone, driven by kit buffers: SLEEP rising across E3 after an entry aborted at E2, and falling across an edge while asleep, five coarse points 80 ps apart and then 20 ps steps wherever the reached state code changes; prints the code reached at every point and the longest total time with HEADER_OFF high and CLAMP low |
 | `flow` | `violations`, `slack_slow_ns`, `slack_fast_ns`, `derate_pct` | the sequencer through the ORFS flow, then static timing of the routed design (see Sequencer layout) |
 | `model` | `access_error_pct`, `e_read_pj`, `read_margin_ps`, `sequencer_failures`, line-trace figures, `fit_*` | command bench (`benches/model.tcl`): the block and leakage runs that fit the model, the model in Icarus, the sequencer testbench on the model, and a three-read run of the whole macro; see Model below |
 
@@ -237,7 +249,8 @@ leakage.
 | `e_idle` | supply energy of a cycle with no access | block run |
 | `e_read`, `e_write` | energy of a read-only or write-only cycle over `e_idle`, mean of a 1111 and a 0000 word, every Q bit changing | block run |
 | `e_wake` | energy over the 15 ns after release, less the awake leakage | leakage run |
-| `i_awake`, `i_sleep` | supply current with the clock stopped, awake and asleep, each over 100 ns | leakage run |
+| `i_awake` | supply current awake with the clock stopped, over 100 ns | leakage run |
+| `i_sleep` | supply current asleep with CLK running at 100 MHz, over 100 ns from 65 ns after the header turns off | leakage run |
 
 The model bench runs three ngspice decks at the corner in force, all on the
 netlist that signoff gives the bench. The block run (`benches/model_block.sp`)
@@ -245,8 +258,13 @@ is one column group of four drawn columns with the row decoders, write
 block, readout and header, in the structure of the slice bench, and serves
 an idle cycle, reads and writes of word 15 one at a time and then together.
 The leakage run (`benches/model_leakage.sp`) holds the same circuit with the
-clock stopped for 200 ns, then puts it to sleep for 170 ns as the sequencer
-would, and wakes it. In both runs the four columns take VPWR from their own
+clock stopped for 200 ns, then puts it to sleep for 280 ns as the sequencer
+would, with CLK running at 100 MHz through the first 115 ns of it, and
+wakes it. It also prints the sleep current over the 100 ns after CLK stops
+(`fit_i_sleep_stopped_ua`), which the model does not use. The current is
+still falling after the header turns off, so that later window reads lower
+mostly because of the settling, while in one window the clock moves the
+current by 0.4 % (direct runs at ss 85 C and ff). In both runs the four columns take VPWR from their own
 source, and the current of the twelve columns left out is counted at that of
 the four present. The third deck (`benches/model_access.sp`) is the whole
 macro reading word 15, then 31 (every Q bit rising) and 47 (every bit
@@ -390,11 +408,14 @@ Yosys reads the RTL through read_slang and follows the two rules of
 `scripts/synth_seq.tcl`: no FSM recoding, and sg13g2_or2_1 kept for the
 clock gate alone. The gate is marked dont_touch before the floorplan, and
 the script fails unless the final netlist still holds exactly one
-sg13g2_or2_1, `clock_gate`, on CLK. The routed netlist has the same five
-registers and the same gate as the simulated one, but its own mapping of
-the next-state logic, the clock tree, port buffers and three hold delay
-cells (on SLEEP, RST_N and one next-state bit). The SPICE benches simulate
-the netlist of `scripts/synth_seq.tcl`, not the routed one.
+sg13g2_or2_1, `clock_gate`, on CLK. The header gate `header_gate`
+(sg13g2_and2_1) is kept the same way in synthesis. The routed netlist has
+the same seven registers and the same two kept gates as the simulated one,
+but its own mapping of the next-state logic, the clock tree, port buffers
+and two hold delay cells (on SLEEP and RST_N). In the routed design SLEEP
+therefore reaches the header gate through a delay cell and an input
+buffer. The SPICE benches simulate the netlist of `scripts/synth_seq.tcl`,
+not the routed one.
 
 | Setting | Value |
 |---|---|
