@@ -773,9 +773,20 @@ Whole-macro runs stop with "timestep too small"
    (which removed the ff and sf stops but not this one), the input delays
    with the 0.1 ns step of the stretch halves (which removed the two 1.0 V
    stops), and the charge tolerance (which removes this stop, at a cost that
-   CI cannot carry). The tt pattern-0 half therefore stays listed with its
-   stop, and the tt pattern-1 half, which reads 264 of 264 bits right,
-   stays the best figure at that corner.
+   CI cannot carry). The tt pattern-0 half therefore stayed listed with its
+   stop, and the tt pattern-1 half, which read 264 of 264 bits right,
+   stayed the best figure at that corner.
+
+   With the fail-safe sequencer (96 devices more in the expanded macro) the
+   tt pattern-0 half runs to its end and reads 0 of 264 bits wrong, with
+   the project's options, in the clean-clone runs of 931e444 and 6ac783e.
+   A different netlist changes every step of the run, so the stop has gone
+   with the step history and not with its cause, which stays in ngspice's
+   handling of OSDI devices after a rejected step. The pattern rows are off
+   the pending list, and the project rows ``patterns_corners`` and
+   ``patterns_tt_1`` (with their bits and clock twins) stay in the
+   configuration, so that if a half stops again and its locked rows go back
+   on the list, every other half still gates.
 
 Active power over the limit on the drawn column
    The clean-clone run of 95d60bf gave 196.8 uW at tt against the 120 uW

@@ -244,12 +244,16 @@ fix that is in the circuit and the run that covers it.
        circuit or bench change removes it, so no maximum step longer than
        a hundredth of the period or than 0.1 ns is taken (with 0.25 ns the
        sf pattern-0 half stopped at 296.9 ns).
-     - every whole-macro run of ``make check`` must complete, which is not
-       met: the tt pattern-0 half still stops at 342.3 ns (design notes,
-       Whole-macro runs stop, with the traced stop and three attempts); a
-       charge tolerance of 3e-15 C runs it past that instant at 30 % more
-       Newton iterations, more than CI can carry; the stretch halves run
-       through with their maximum step held to 0.1 ns
+     - every whole-macro run of ``make check`` must complete. With the
+       fail-safe sequencer of R19 every run completes, the tt pattern-0 half
+       included, but only because the changed netlist moved every step: the
+       cause, ngspice retrying an OSDI device from its diverged iterate,
+       stays (design notes, Whole-macro runs stop, with the traced stop and
+       three attempts). A charge tolerance of 3e-15 C ran the earlier stop
+       through at 30 % more Newton iterations, more than CI can carry; the
+       stretch halves run through with their maximum step held to 0.1 ns;
+       ``patterns_corners`` and ``patterns_tt_1`` keep every other half
+       gating if a half stops again (R23)
    * - R19
      - With SLEEP high at E1 and E2, low after E2 and rising again about
        120 ps ahead of E3, next-state bit 2 (one gate from SLEEP) takes the
