@@ -135,9 +135,11 @@ fix that is in the circuit and the run that covers it.
      - The sense-enable chain keeps its length. A slice of the macro (one
        column group of four drawn columns with the row decoders, write
        block, readout and header) is run with 30 fixed-seed mismatch
-       samples at ss and sf 1.08 V 0 C. The sense enable comes at least
-       596 ps after the last sense-inverter trip, and the write pulse ends
-       at least 1611 ps after the last cell flips.
+       samples at ss and sf 1.08 V 0 C. In the clean-clone run of 931e444
+       the sense enable comes at least 404 ps after the last column-mux
+       output reaches its output register (615 ps after the last
+       sense-inverter trip), and the write pulse ends at least 1879 ps after
+       the last cell flips.
      - ``read_path_margin``, ``write_path_margin`` and ``read_path_errors``
        of the ``slice`` bench
    * - R11

@@ -288,8 +288,9 @@ Right after the fit, the bench also runs the sequencer's own testbench
 parameters. Compiled with `MODEL` defined, the same source instantiates the
 model in place of the RTL, so we play exactly the scenarios of the
 `sequencer` bench: reset, entry and wake with the timing of each step,
-aborted entries, SLEEP toggling every cycle, resets at every quarter cycle
-and 400 cycles of random SLEEP with occasional resets. READY comes from the
+aborted entries, SLEEP toggling every cycle, resets at every quarter cycle,
+every code written into the state register in each step of entry, sleep
+and wake, and 400 cycles of random SLEEP with occasional resets. READY comes from the
 model's pin, and HEADER_OFF, CLAMP and the gated clock are taken inside the
 model by hierarchical names. On top of the sequencer checks, random reads
 and writes are launched with SLEEP in every cycle, and the testbench keeps a
@@ -306,39 +307,46 @@ A write in a cycle that a reset clamps may be cut short by the transistors,
 so its word is left unchecked until it is written again (17 writes of the
 run end this way). `sequencer_failures` counts every miss, and
 the bench fails if the testbench printed no figure or checked no read.
-The clean-clone run of c3366e3 gave 0 failures at tt, ss and ff, with
-530 served accesses (as on the RTL) and 349 reads checked at each, in
-about 0.3 s of CPU each.
-With the planted fault `sequencer_hold_from_ready` applied to a copy, the
-same testbench counts 584 failures on the model, as on the RTL.
+The clean-clone run of 931e444 gave 0 failures at tt, ss 0 C, ss 85 C and
+ff, with 1392 served accesses (as on the RTL) and 981 reads checked at
+each, in under a second of CPU each. With the planted fault
+`sequencer_hold_from_ready` applied to a copy, the same testbench counts
+1625 failures on the model (a direct run with the parameters of the unit
+tests), as on the RTL.
 
-The table gives one run of the model bench at each corner (direct
-`signoff sim ... model --corner NAME` runs on commit ee664b2, three runs
-side by side). The clean-clone runs of 438d1d2 and c3366e3 printed the same figures. The read access and the wake time come from the model, the
+The table gives the model bench of the clean-clone run of 931e444 at each
+of its corners. The read access and the wake time come from the model, the
 transistor access from the whole macro with the extracted column, and every
 parameter from block runs with the extracted column and schematic
 periphery.
 
-| Figure | tt 1.2 V 27 C | ss 1.08 V 0 C | ff 1.32 V 85 C |
-|---|---|---|---|
-| Read access, model | 2.551 ns | 3.723 ns | 2.061 ns |
-| Read access, transistors | 2.546 ns | 3.766 ns | 2.062 ns |
-| `access_error_pct` | 0.18 % | 1.14 % | 0.05 % |
-| `read_margin_ps` | 634 ps | 468 ps | 776 ps |
-| Wake, model (`t_wake_ns`) | 22.46 ns | 23.57 ns | 21.99 ns |
-| `t_clock`, `t_enable`, `t_sense` | 0.138, 0.596, 1.463 ns | 0.209, 0.942, 1.894 ns | 0.100, 0.437, 1.348 ns |
-| `t_wordline`, `t_bitline` | 0.321, 0.509 ns | 0.526, 0.900 ns | 0.227, 0.345 ns |
-| `t_output_rise`, `t_output_fall` | 0.310, 0.355 ns | 0.579, 0.678 ns | 0.159, 0.177 ns |
-| `t_vddp` | 2.39 ns | 4.29 ns | 1.66 ns |
-| `e_idle`, `e_read`, `e_write` | 0.394, 0.445, 0.324 pJ | 0.305, 0.342, 0.250 pJ | 0.538, 0.594, 0.409 pJ |
-| Read and write in one cycle, over `e_idle` | 0.827 pJ | 0.647 pJ | 1.060 pJ |
-| `e_wake` | 8.84 pJ | 7.51 pJ | 10.11 pJ |
-| `i_awake`, `i_sleep` | 0.024, 0.051 uA | 0.005, 0.042 uA | 1.006, 0.392 uA |
-| `e_read_pj` (read-only cycle, clock included) | 0.839 pJ | 0.648 pJ | 1.132 pJ |
-| Line energy, vertical blanking idle / asleep | 78.8 / 77.5 pJ | 60.8 / 59.9 pJ | 104.7 / 103.0 pJ |
-| Power at 100 MHz, idle / asleep | 98.5 / 96.9 uW | 76.0 / 74.8 uW | 130.8 / 128.7 uW |
-| Cycles asleep (sleep trace) | 3.99 % | 3.99 % | 3.99 % |
-| CPU minutes of the bench | 7.7 | 6.2 | 8.1 |
+| Figure | tt 1.2 V 27 C | ss 1.08 V 0 C | ss 1.08 V 85 C | ff 1.32 V 85 C |
+|---|---|---|---|---|
+| Read access, model | 2.551 ns | 3.723 ns | 4.064 ns | 2.061 ns |
+| Read access, transistors | 2.550 ns | 3.766 ns | 4.093 ns | 2.062 ns |
+| `access_error_pct` | 0.04 % | 1.14 % | 0.70 % | 0.06 % |
+| `read_margin_ps` | 634 ps | 468 ps | 832 ps | 776 ps |
+| Wake, model (`t_wake_ns`) | 22.46 ns | 23.57 ns | 23.92 ns | 21.99 ns |
+| `t_clock`, `t_enable`, `t_sense` | 0.138, 0.596, 1.463 ns | 0.209, 0.942, 1.894 ns | 0.216, 0.954, 2.228 ns | 0.100, 0.437, 1.348 ns |
+| `t_wordline`, `t_bitline` | 0.321, 0.509 ns | 0.526, 0.900 ns | 0.521, 0.876 ns | 0.227, 0.345 ns |
+| `t_output_rise`, `t_output_fall` | 0.310, 0.355 ns | 0.579, 0.678 ns | 0.573, 0.665 ns | 0.159, 0.177 ns |
+| `t_vddp` | 2.35 ns | 4.26 ns | 3.96 ns | 1.65 ns |
+| `e_idle`, `e_read`, `e_write` | 0.394, 0.445, 0.324 pJ | 0.305, 0.342, 0.250 pJ | 0.307, 0.352, 0.242 pJ | 0.538, 0.594, 0.409 pJ |
+| Read and write in one cycle, over `e_idle` | 0.827 pJ | 0.647 pJ | 0.650 pJ | 1.060 pJ |
+| `e_wake` | 8.87 pJ | 7.53 pJ | 7.66 pJ | 10.24 pJ |
+| `i_awake` | 0.024 uA | 0.005 uA | 0.018 uA | 1.006 uA |
+| `i_sleep`, CLK running | 0.053 uA | 0.043 uA | 0.062 uA | 0.394 uA |
+| Sleep current 110 ns later, CLK stopped (not used) | 0.028 uA | 0.021 uA | 0.034 uA | 0.352 uA |
+| `e_read_pj` (read-only cycle, clock included) | 0.839 pJ | 0.648 pJ | 0.659 pJ | 1.132 pJ |
+| Line energy, vertical blanking idle / asleep | 78.8 / 77.5 pJ | 60.8 / 59.9 pJ | 61.1 / 60.1 pJ | 104.7 / 103.0 pJ |
+| Power at 100 MHz, idle / asleep | 98.5 / 96.9 uW | 76.0 / 74.8 uW | 76.3 / 75.1 uW | 130.8 / 128.7 uW |
+| Cycles asleep (sleep trace) | 3.99 % | 3.99 % | 3.99 % | 3.99 % |
+| CPU minutes of the bench | 8.6 | 8.1 | 8.3 | 8.4 |
+
+At ss the sense enable comes 0.33 ns later at 85 C than at 0 C, while
+the wordline and bitline are slightly faster, so the read margin grows and
+the access follows the sense enable. The model gives 4.064 ns there, 0.7 %
+under the transistors' 4.093 ns, and the access bench 4.086 ns.
 
 Every pixel of lines 1 to 1079 read back right in both traces at every
 corner (69,056 reads each). Sleeping through the vertical blanking saves
@@ -352,9 +360,12 @@ run holds the address at word 15, so the model prices none of the energy
 that address changes take in the registers, decoders and sourcelines. At tt
 it gives 1.16 pJ for a cycle that reads and writes, against the 1.46 pJ a
 cycle of the power bench on random addresses and data. The leakage of the
-twelve columns left out is counted only on VPWR, and the sequencer is not
-in the block runs, so `i_sleep` at ff (0.392 uA) is below the 0.588 uA of
-the sleep bench. The wake time of the model at ss (23.57 ns) is close to
+twelve columns left out is counted only on VPWR, the sequencer is not in
+the block runs, and the sleep bench takes its current from about 35 ns
+after the header turns off while the current is still falling, against
+65 ns in the leakage run. So `i_sleep` at ff (0.394 uA) is below the
+0.669 uA of the sleep bench, and at ss (0.043 uA) below the 0.32 uA of the
+sleep bench there. The wake time of the model at ss (23.57 ns) is close to
 the 23.48 ns of the sleep bench.
 
 ## Layout
@@ -459,31 +470,32 @@ of the project, and each must make a passing check fail there.
 ## Results
 
 The figures below come from one `.ci/run` (`make check`) on a clean clone
-of commit c3366e3, unless a row says otherwise. Every column of the macro
+of commit 37ce979, unless a row says otherwise. Every column of the macro
 ran from the extraction of the compact drawn column, and every other block
 is a schematic with estimated wire loads. The column configuration ended
-SIGNOFF PASS. In the macro configuration 25 of 30 rows passed, and the five
-that failed are all in `signoff/pending`: the tt pattern-0 half stopped with
-"timestep too small" at 342.3 ns, as in every run since f867a84, which left
-`function_tt` and the three pattern rows without a figure, and
-`active_power` read 145.8 uW. The model, flow and sequencer rows come from
-the same run. Every figure that the run of 438d1d2 also printed came out
-the same, to the last digit of `values.csv`. The commits after c3366e3
-change only the documents.
+SIGNOFF PASS. The macro configuration ended SIGNOFF OPEN: every row passed
+but `active_power` (145.8 uW), which is in `signoff/pending`. Every
+whole-macro run completed, the tt pattern-0 half included (see the design
+notes, Whole-macro runs stop, for why that half no longer stops). The
+clean-clone run of 931e444, the same code with the pattern rows still on
+the pending list, printed the same figures and failed only on those stale
+pending rows.
 
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
-| `function_tt` | 0 bit errors | pattern 1 reads 0 of 264 wrong; pattern 0 stops at 342.3 ns | tt 1.2 V 27 C | open |
-| `patterns` | 0 bit errors | 0 of 264 in nine halves, ff pattern 0 among them; tt pattern 0 stops at 342.3 ns | all five | open |
-| `patterns_bits` | 256 or more | 264 in nine halves | all five | open (tt pattern 0) |
-| `patterns_clock` | 100 MHz or more | 100 MHz in nine halves | all five | open (tt pattern 0) |
-| `read_access` | 5 ns | 3.753 ns at 0 C, 4.078 ns at 85 C | ss 1.08 V | met, extracted column |
+| `function_tt` | 0 bit errors | 0 of 264 wrong in both halves | tt 1.2 V 27 C | met |
+| `patterns` | 0 bit errors | 0 of 264 wrong in all ten halves | all five | met |
+| `patterns_bits` | 256 or more | 264 in every half | all five | met |
+| `patterns_clock` | 100 MHz or more | 100 MHz in every half | all five | met |
+| `patterns_corners`, `patterns_bits_corners`, `patterns_clock_corners` | as the locked rows | 0 wrong, 264 checked, 100 MHz in the eight halves | ss, ff, sf, fs | met, the same runs |
+| `patterns_tt_1`, `patterns_bits_tt_1`, `patterns_clock_tt_1` | as the locked rows | 0 wrong, 264 checked, 100 MHz | tt pattern 1 | met, the same run |
+| `read_access` | 5 ns | 3.753 ns at 0 C, 4.086 ns at 85 C | ss 1.08 V | met, extracted column |
 | `rbl_droop` | 100 mV | 13.01 mV, worst of 30 mismatch samples (12.20 mV the best), with a 191 to 198 ps select lead | ff 1.32 V 85 C | met, extracted column |
 | `active_power` | 120 uW | 145.8 uW, 1.46 pJ a cycle, 16 random cycles | tt 1.2 V 27 C | missed, extracted column |
-| `sleep_current` | 2 uA | 0.588 uA with CLK running | ff 1.32 V 85 C | met |
+| `sleep_current` | 2 uA | 0.669 uA with CLK running | ff 1.32 V 85 C | met |
 | `sleep_retention` | 0 bits | 0 of 256 storage nodes changed | ff 1.32 V 85 C | met |
 | `wake_time` | 30 ns | 23.48 ns | ss 1.08 V 0 C | met |
-| `select_lead_ps` | 200 ps or more | 256.2 ps, shortest of seven group changes | ff 1.32 V 85 C | met, extracted column |
+| `select_lead_ps` | 200 ps or more | 256.1 ps, shortest of seven group changes | ff 1.32 V 85 C | met, extracted column |
 | `vddp_sleep_v` | 0.1 V | 0.53 mV (ff), 0.39 mV (ss) | ff, ss | met |
 | `entry_read_errors` | 0 bits | 0, with 0000 read at E0 and 1111 at E1 | ff, ss | met |
 | `power_wrong_bits` | 0 bits | 0 | tt 1.2 V 27 C | met |
@@ -491,21 +503,28 @@ change only the documents.
 | `register_function` | 0 errors | 0 at every corner | all five | met |
 | `register_phase_gap` | 0 ps or more | 15.8 ps (ff) to 32.9 ps (ss) | all five | met |
 | `input_hold` | 50 ps or less | -251.7 ps (fs) to -159.7 ps (sf) | all five | met |
-| `read_path_margin` | 0 ps or more | 614.6 ps, worst of 60 samples (ss, sample 6) | ss, sf 1.08 V 0 C | met, extracted columns |
+| `read_path_margin` | 0 ps or more | 403.9 ps at the column-mux outputs, worst of 60 samples (ss, sample 11); 463.8 ps the worst at sf. At the sense inverters the worst is 614.6 ps (ss, sample 6) | ss, sf 1.08 V 0 C | met, extracted columns |
 | `write_path_margin` | 0 ps or more | 1879 ps, worst of 60 samples (sf, sample 16) | ss, sf 1.08 V 0 C | met, extracted columns |
 | `read_path_errors` | 0 bits | 0 in all 60 samples | ss, sf 1.08 V 0 C | met |
 | `sequencer_bench` | 0 failures | 0 | RTL, Icarus | met |
 | `sequencer_reset` | 0 unknowns | 0 | RTL, Icarus | met |
+| `sequencer_unsafe_ps` | 0 ps | 0 at both corners; codes reached 111, 110 and 010 across E3 and 111 and 010 across the wake edge | tt, ss | met, synthesised netlist |
 | `column_read` (column configuration) | 0.7 ns | 0.349 ns tt, 0.620 ns ss, 0.243 ns ff | drawn column alone | met, SIGNOFF PASS |
-| `model_access` | 15 % | 0.18 % tt, 1.14 % ss, 0.05 % ff (3.723 ns model against 3.766 ns at ss) | tt, ss, ff | met, model against the macro with the extracted column |
+| `model_access` | 15 % | 0.04 % tt, 1.14 % ss, 0.06 % ff (3.723 ns model against 3.766 ns at ss) | tt, ss 0 C, ff | met, model against the macro with the extracted column |
+| `model_access_hot` | 15 % | 0.70 % (4.064 ns model against 4.093 ns) | ss 1.08 V 85 C | met, model fitted at 85 C |
 | `model_read_margin` | 0 ps or more | 634 ps tt, 468 ps ss, 776 ps ff | tt, ss, ff | met, model block run |
-| `model_sequencer` | 0 failures | 0 at tt, ss and ff, 349 reads checked | tt, ss, ff | met, model with the parameters fitted at each corner |
+| `model_sequencer` | 0 failures | 0 at tt, ss and ff | tt, ss, ff | met, model with the parameters fitted at each corner |
 | `flow_violations` | 0 | 0 (0 DRC, 0 antenna) | ORFS flow | met, routed |
-| `flow_slack_slow` | 0 ns or more | 0.3903 ns (hold, clk group) | slow library | met, routed, 5 % derate |
-| `flow_slack_fast` | 0 ns or more | 0.1028 ns (hold, clk group) | fast library | met, routed, 5 % derate |
+| `flow_slack_slow` | 0 ns or more | 0.3655 ns | slow library | met, routed, 5 % derate |
+| `flow_slack_fast` | 0 ns or more | 0.1093 ns | fast library | met, routed, 5 % derate |
 | `flow_derate` | 5 % or more | 5 % | both libraries | met |
-| `patterns_1v0` (stretch) | 0 bit errors | 0 of 264 in both halves, both run to their ends with the 0.1 ns step | ss 1.0 V 50 MHz | met, printed |
+| `patterns_1v0` (stretch) | 0 bit errors | 0 of 264 in both halves | ss 1.0 V 50 MHz | met, printed |
 | `read_energy` (stretch) | 0.3 pJ | 0.839 pJ for a cycle that reads and does not write, clock included | tt 1.2 V 27 C | missed, printed, model |
+
+The sleep current at ff rose from 0.588 uA to 0.669 uA with the fail-safe
+sequencer, the only change on VDD, which adds nine cells that stay powered
+through sleep. The read access at ss 85 C moved from 4.078 to 4.086 ns
+with the same netlist change.
 
 The datasheet (`make datasheet`) lists the rows of the same run with their
 least, typical and largest values and the netlist behind each figure, and
@@ -514,58 +533,55 @@ its plots come from that run's waveform tables.
 All four planted faults are [[fault]] entries, and the same run applied
 each patch to a copy and reran its row: the column fault was caught by LVS
 in the column configuration, the register fault by `register_function` at
-the five corners, the sequencer fault by `sequencer_bench`, and the
-sense-delay fault by `model_read_margin` at tt, ss and ff. The fault
-reruns ran after the last pattern halves and added 4.9 minutes to the
-run.
+the five corners (13 to 15 errors), the sequencer fault by
+`sequencer_bench` (1625 failures) and the sense-delay fault by
+`model_read_margin` at tt, ss and ff (-159 to -706 ps). The fault reruns
+ran after the last pattern half and added 4.0 minutes to the run.
 
 ## Simulation cost
 
-The macro has 4,265 devices in its expanded netlist (`make nets`), 72 of
-them in the input delays, and every column carries 738 extracted
-capacitors. Every run uses Gear with KLU, a current tolerance of 1e-10 A,
-a maximum step of one hundredth of the period and at most 0.1 ns, and a
-2 ns transient for its operating point. The figures below come from the
-clean-clone run of c3366e3 (ngspice `rusage all` in each log, or the times
-of the run files where a deck has no `rusage`), with up to eight runs side
-by side and nothing else on the machine. The last column gives the same
-runs in the clean-clone run of 438d1d2.
+The macro has 4,361 devices in its expanded netlist (`make nets`), 72 of
+them in the input delays and 328 in the sleep sequencer, and every column
+carries 738 extracted capacitors. Every run uses Gear with KLU, a current
+tolerance of 1e-10 A, a maximum step of one hundredth of the period and at
+most 0.1 ns, and a 2 ns transient for its operating point. The figures
+below come from the clean-clone run of 931e444 (ngspice `rusage all` in
+each log, or the times of the run files where a deck has no `rusage`),
+with up to eight runs side by side and nothing else on the machine. The
+last column gives the same runs in the clean-clone run of c3366e3, on the
+netlist of 4,265 devices.
 
-| Run | CPU minutes | Timepoints a cycle | Newton iterations a timepoint | 438d1d2 |
+| Run | CPU minutes | Timepoints a cycle | Newton iterations a timepoint | c3366e3 |
 |---|---|---|---|---|
-| pattern halves, 100 MHz (nine complete) | 44.9 to 49.5 each, 418.3 in all | 151 to 173 | 4.4 to 4.8 | 44.6 to 51.7 each, 444.3 in all |
-| pattern half, tt pattern 0 (stopped at 342.3 ns) | 22.7 | | | 27.4 |
-| stretch halves, 50 MHz, 0.1 ns step | 53.7 and 53.8 | 244 | 3.6 | 59.8 and 59.5 |
-| access, ss 0 and 85 C, ff 85 C, 12 cycles | 7.6, 7.9, 7.7 | 152 to 170 | 4.3 to 4.7 | 8.1, 8.0, 7.7 |
-| power, tt, 22 cycles | 15.9 | 173 | 4.7 | 16.7 |
-| sleep, ss, ff and sf, 26 cycles | 11.1, 11.2, 11.3 | 133 to 140 | 3.3 to 3.5 | 12.2, 12.0, 10.8 |
-| slice, 60 mismatch samples | 70.1 in all | | | 65.8 |
-| register, five corners | 15.4 | | | 15.2 |
-| droop, 30 samples | 8.3 in all | | | 7.5 |
-| model, tt, ss and ff (block, leakage and three-read macro runs) | 7.4, 7.3, 7.2 | | | 7.8, 7.9, 7.2 |
-| flow (ORFS and timing, one core) | 1.4 | | | about 1.6 |
-| planted faults (register at five corners, sense delay at three, sequencer) | 10.8 in all | | | 24.1 |
+| pattern halves, 100 MHz (ten, all complete) | 43.6 to 49.9 each, 473.7 in all | 154 to 176 | 4.4 to 4.8 | 44.9 to 49.5 each for nine, 418.3 in all, and 22.7 for the stopped tt pattern-0 half |
+| stretch halves, 50 MHz, 0.1 ns step | 55.8 and 55.5 | 249 | 3.6 | 53.7 and 53.8 |
+| access, ss 0 and 85 C, ff 85 C, 12 cycles | 7.4, 7.7, 8.0 | 152 to 170 | 4.2 to 4.6 | 7.6, 7.9, 7.7 |
+| power, tt, 22 cycles | 15.6 | 173 | 4.6 | 15.9 |
+| sleep, ss, ff and sf, 26 cycles | 10.0, 10.9, 12.3 | 132 to 140 | 3.2 to 3.4 | 11.1, 11.2, 11.3 |
+| slice, 60 mismatch samples | 57.4 in all | | | 70.1 |
+| register, five corners | 17.6 | | | 15.4 |
+| droop, 30 samples | 8.3 in all | | | 8.3 |
+| model, tt, ss 0 C, ss 85 C and ff (block, leakage and three-read macro runs) | 8.6, 8.1, 8.3, 8.4 | | | 7.4, 7.3, none, 7.2 |
+| seq_race, tt and ss (synthesised sequencer alone) | 1.8, 1.5 | | | none |
+| flow (ORFS and timing, one core) | 1.6 | | | 1.4 |
+| planted faults (register at five corners, sense delay at three, sequencer) | about 9 in all | | | 10.8 |
 
-The runs add up to about 749 CPU-minutes (742 minutes of user time for
-the whole of `.ci/run`), and `.ci/run` took 101.4 minutes on eight cores,
-against 112.1 for 438d1d2. The 100 MHz halves took the same Newton
-iterations as in that run but about 6 % less CPU time, so the machine ran
-faster than on that day. The faults now take 4.9 minutes at the end
-instead of 9.7, because the register bench stops after its first run once
-Q or QB reads wrong, so its fault rerun costs 0.6 minutes a corner instead
-of about 3. (The 29.9 minutes given for the faults of 438d1d2 counted the
-sense-delay rerun's wall time on top of its runs.) The wall time is set by
-two waves of pattern halves: eight runs start together, and the last
-three halves start only when the first 100 MHz halves end, after 45 to
-46 minutes here, and the last one ended at 94.7 minutes. The run is just
-over the 100 minutes that CI should keep, and over the 90 that the
-specification's last parts allow. A profile of eight cycles at tt puts 87 %
-of the run time in device evaluation, so the cost follows the device count
-and the number of Newton iterations. The maximum step stays at a
-hundredth of the period and at most 0.1 ns, because a longer step leaves
-more diverging Newton iterates at the register edges: with 0.25 ns the sf
-1.08 V 0 C pattern-0 half stopped at 296.9 ns (design notes, Whole-macro
-runs stop).
+The runs add up to about 788 CPU-minutes, against about 749 for c3366e3.
+Most of the difference is the tt pattern-0 half, which now runs its full
+47.9 minutes instead of stopping after 22.7, and the model's fourth run at
+ss 85 C. `.ci/run` took 103.8 minutes on eight cores for 931e444 (setup
+1.8, the macro's rows 98.1, faults 4.0), against 101.4 for c3366e3, so it
+is still over the 100 minutes that CI should keep. The wall time is set by
+two waves of pattern halves: eight runs start together, the first 100 MHz
+halves end after 43 to 49 minutes, and the four halves at sf and fs start
+only then. The sf pattern-1 half started at 47 minutes and ended at 97. A
+profile of eight cycles at tt puts 87 % of the run time in device
+evaluation, so the cost follows the device count and the number of Newton
+iterations, and the 96 devices of the fail-safe sequencer add about 2 % to
+every whole-macro run. The maximum step stays at a hundredth of the period
+and at most 0.1 ns, because a longer step leaves more diverging Newton
+iterates at the register edges: with 0.25 ns the sf 1.08 V 0 C pattern-0
+half stopped at 296.9 ns (design notes, Whole-macro runs stop).
 
 ## Files
 
