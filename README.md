@@ -478,8 +478,8 @@ but `active_power` (145.8 uW), which is in `signoff/pending`. Every
 whole-macro run completed, the tt pattern-0 half included (see the design
 notes, Whole-macro runs stop, for why that half no longer stops). The
 clean-clone run of 931e444, the same code with the pattern rows still on
-the pending list, printed the same figures and failed only on those stale
-pending rows.
+the pending list, printed the same figures, to the last digit of
+`values.csv`, and failed only on those stale pending rows.
 
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
@@ -570,8 +570,9 @@ The runs add up to about 788 CPU-minutes, against about 749 for c3366e3.
 Most of the difference is the tt pattern-0 half, which now runs its full
 47.9 minutes instead of stopping after 22.7, and the model's fourth run at
 ss 85 C. `.ci/run` took 103.8 minutes on eight cores for 931e444 (setup
-1.8, the macro's rows 98.1, faults 4.0), against 101.4 for c3366e3, so it
-is still over the 100 minutes that CI should keep. The wall time is set by
+1.8, the macro's rows 98.1, faults 4.0) and 103.4 minutes for 37ce979
+(`make check` 103.3, the macro's rows 97.3, faults 4.2), against 101.4 for
+c3366e3, so it is still over the 100 minutes that CI should keep. The wall time is set by
 two waves of pattern halves: eight runs start together, the first 100 MHz
 halves end after 43 to 49 minutes, and the four halves at sf and fs start
 only then. The sf pattern-1 half started at 47 minutes and ended at 97. A
