@@ -779,7 +779,7 @@ Whole-macro runs stop with "timestep too small"
 
    With the fail-safe sequencer (96 devices more in the expanded macro) the
    tt pattern-0 half runs to its end and reads 0 of 264 bits wrong, with
-   the project's options, in the clean-clone runs of 931e444 and 6ac783e.
+   the project's options, in the clean-clone runs of 931e444 and 37ce979.
    A different netlist changes every step of the run, so the stop has gone
    with the step history and not with its cause, which stays in ngspice's
    handling of OSDI devices after a rejected step. The pattern rows are off
