@@ -4,6 +4,8 @@ CONFIG := signoff/niplinebuffer.toml
 LIMITS := signoff/niplinebuffer.limits.toml
 CORNERS := $(shell sed -n '/^\[\[corner\]\]/,/^name/s/^name = "\(.*\)"/\1/p' $(LIMITS))
 CORNER ?= tt_1v20_27c
+# One setting of CORNER in the locked limits, such as vdd or temp
+corner_value = $(shell awk -v corner='$(CORNER)' '/^name = /{found = ($$3 == "\"" corner "\"")} found && /^$(1) = /{print $$3; exit}' $(LIMITS))
 export TMPDIR ?= /tmp
 export PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
@@ -35,7 +37,7 @@ sim:
 	    echo "unknown corner '$(CORNER)'; valid corners: $(CORNERS)" >&2; exit 2; fi
 	$(MAKE) build
 	signoff sim $(CONFIG) patterns --corner $(CORNER) --at pattern=0,1 --at period_ns=10 \
-	    --at vdd=$$(awk -v corner='$(CORNER)' '/^name = /{found = ($$3 == "\"" corner "\"")} found && /^vdd = /{print $$3; exit}' $(LIMITS))
+	    --at vdd=$(call corner_value,vdd)
 
 test:
 	tclsh tests/all.tcl
@@ -94,7 +96,7 @@ model: build
 	@test -f build/layout/nlb_column.mag || { echo "make model: run make column first" >&2; exit 2; }
 	@if ! echo " $(CORNERS) " | grep -q " $(CORNER) "; then \
 	    echo "unknown corner '$(CORNER)'; valid corners: $(CORNERS)" >&2; exit 2; fi
-	temp=$(or $(TEMP),$$(awk -v corner='$(CORNER)' '/^name = /{found = ($$3 == "\"" corner "\"")} found && /^temp = /{print $$3; exit}' $(LIMITS))); \
+	temp=$(or $(TEMP),$(call corner_value,temp)); \
 	signoff sim $(CONFIG) model --corner $(CORNER) --at temp=$$temp --out build/model; status=$$?; \
 	grep -E '^[a-z_0-9]+ = ' build/model/spec/model/$(CORNER)_temp_*/command.log; exit $$status
 
