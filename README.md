@@ -48,7 +48,7 @@ clamps hold every wordline low while the header is off.
 | Q[3:0] | out | read data, changes once per read and holds until the next read; low while clamped |
 | WE, WA[5:0], D[3:0] | in | write enable, address and data, taken at the rising edge |
 | SLEEP | in | high puts the periphery to sleep; launched just after a rising edge |
-| RST_N | in | asynchronous reset of the sleep sequencer, low active |
+| RST_N | in | asynchronous reset of the sleep sequencer, low active. Hold it low while VDD comes up, and release it before the first access. |
 | READY | out | high while accesses are served |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
@@ -155,7 +155,10 @@ The sleep sequencer is synthesised to sg13g2 standard cells on VDD. Its
 clock is held high by one OR gate in both stable states, so a running CLK
 costs nothing while asleep. The clock is held only once a rising edge has
 seen READY and CLAMP at the values of that state, so a state register
-upset into AWAKE or ASLEEP cannot freeze stale outputs.
+upset into AWAKE or ASLEEP cannot freeze stale outputs. Without a reset at
+power-up the sequencer can start in a code that holds its clock, with READY
+stuck low, or with READY high while the clamps are on, until SLEEP or RST_N
+changes.
 
 HEADER_OFF is high only in the asleep state, with the clamp register set
 and SLEEP high. Its last gate is a kit AND2 with SLEEP on one input, so the
