@@ -575,7 +575,13 @@ Most of the difference is the tt pattern-0 half, which now runs its full
 ss 85 C. `.ci/run` took 103.8 minutes on eight cores for 931e444 (setup
 1.8, the macro's rows 98.1, faults 4.0) and 103.4 minutes for 37ce979
 (`make check` 103.3, the macro's rows 97.3, faults 4.2), against 101.4 for
-c3366e3, so it is still over the 100 minutes that CI should keep. The wall time is set by
+c3366e3, so it is still over the 100 minutes that CI should keep. On
+another machine (eight cores, AMD EPYC at 2.0 GHz) `.ci/run` of 076ecb9
+took 121.5 minutes, over the 120 at which CI stops. That commit changed
+documents only, and every figure of its datasheet equals that of the run
+of 37ce979, but its 100 MHz pattern halves ran 46.8 to 63.4 minutes each
+and its stretch halves 68.2 and 70.8 (elapsed times in the ngspice logs).
+The wall time is set by
 two waves of pattern halves: eight runs start together, the first 100 MHz
 halves end after 43 to 49 minutes, and the four halves at sf and fs start
 only then. The sf pattern-1 half started at 47 minutes and ended at 97. A
